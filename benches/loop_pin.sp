@@ -1,0 +1,42 @@
+Insigma pin set point and supply current at 5 uA
+.include analog/afe.spice
+.include benches/chip.spice
+.include benches/refs.spice
+.param rdump=100
+
+* supplies
+vsup vdd 0 {vdd}
+vdig vdig 0 {vdd}
+vsensor sensor 0 1.8
+
+* clock, reset and enable
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+rclk clk_src clk 100
+vrst rst_src 0 pwl(0 0 200n 0 201n {vdd})
+rrst rst_src rst_n 1k
+ven en_src 0 pwl(0 0 500n 0 501n {vdd})
+ren en_src en 1k
+
+* 5.0 uA: (1.8 V - 0.35 V) / 290 kOhm
+xrefs 0 vrefhi vreflo vdump vret bench_refs rdump={rdump}
+rsens sensor pin 290k
+cpin pin 0 20p
+xchip vdd vdig 0 clk rst_n en pin vrefhi vreflo vdump vret count ready done insigma_chip window=256
+
+.control
+set num_threads=1
+save pin count vsup#branch
+tran 2n 80u
+
+* average over the first window, 15 us to 79 us
+meas tran pin_avg avg v(pin) from=15u to=79u
+meas tran isup_avg avg i(vsup) from=15u to=79u
+meas tran count_v find v(count) at=79.5u
+let dv_mv = (pin_avg - 0.35)*1000
+let idd_ua = abs(isup_avg)*1e6
+let n5 = floor(count_v*1000+0.5)
+echo "dv_mv = $&dv_mv"
+echo "idd_ua = $&idd_ua"
+echo "n5 = $&n5"
+.endc
+.end

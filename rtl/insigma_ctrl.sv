@@ -1,0 +1,126 @@
+// Insigma controller
+`timescale 1ns / 1ps
+
+module insigma_ctrl #(
+    parameter int HOLD_CYCLES = 24,
+    parameter int RELEASE_CYCLES = 32
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic [15:0] window,
+    input  logic        dec,
+    output logic [15:0] count,
+    output logic        done,
+    output logic        ready,
+    output logic        bias_en,
+    output logic        loop_rst,
+    output logic        ph
+);
+
+  typedef enum logic [1:0] {
+    OFF,
+    HOLD,
+    SETTLE,
+    CONVERT
+  } state_t;
+
+  state_t state;
+  logic [1:0] en_sync;
+  logic [5:0] wake_timer;
+  logic [15:0] cycle;
+  logic [15:0] tally;
+  logic phase_enable;
+
+  // Synchronise enable
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) en_sync <= '0;
+    else en_sync <= {en_sync[0], en};
+
+  // Wake sequence
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= OFF;
+      wake_timer <= '0;
+    end else if (!en_sync[1]) begin
+      state <= OFF;
+      wake_timer <= '0;
+    end else begin
+      case (state)
+        OFF: begin
+          state <= HOLD;
+          wake_timer <= 6'(HOLD_CYCLES - 1);
+        end
+        HOLD:
+          if (wake_timer == 0) begin
+            state <= SETTLE;
+            wake_timer <= 6'(RELEASE_CYCLES - 1);
+          end else wake_timer <= wake_timer - 1'b1;
+        SETTLE:
+          if (wake_timer == 0) state <= CONVERT;
+          else wake_timer <= wake_timer - 1'b1;
+        default: ;
+      endcase
+    end
+
+  assign bias_en  = (state != OFF);
+  assign loop_rst = (state == HOLD);
+  assign phase_enable = (state == SETTLE) || (state == CONVERT);
+
+  // Count decisions over each window
+  // The decision of one phase edge is sampled at the next clock edge, after the comparator has resolved.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cycle <= '0;
+      tally <= '0;
+      count <= '0;
+      done  <= 1'b0;
+      ready <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      if (state != CONVERT) begin
+        cycle <= '0;
+        tally <= '0;
+        if (state == HOLD) count <= '0;
+        ready <= 1'b0;
+      end else if (window != 0) begin
+        if (cycle == window - 1'b1) begin
+          count <= tally + {15'd0, dec & ~&tally};
+          done  <= 1'b1;
+          ready <= 1'b1;
+          cycle <= '0;
+          tally <= '0;
+        end else begin
+          cycle <= cycle + 1'b1;
+          if (dec && !(&tally)) tally <= tally + 1'b1;
+        end
+      end
+    end
+
+  // Gate the phase clock
+  insigma_clock_gate phase_gate (
+      .clk(clk),
+      .rst_n(rst_n),
+      .enable(phase_enable),
+      .gated(ph)
+  );
+
+endmodule
+
+module insigma_clock_gate (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic enable,
+    output logic gated
+);
+
+  logic enable_latched;
+
+  // Latch enable while the clock is low
+  always_latch
+    if (!rst_n) enable_latched <= 1'b0;
+    else if (!clk) enable_latched <= enable;
+
+  assign gated = clk & enable_latched;
+
+endmodule
