@@ -1,0 +1,51 @@
+* Charge buffer first stage
+.subckt cbuf_gm vdd vss vrefhi vreflo top bot sel o1 ib
+
+* Bias from the 5 uA input
+XMN0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit diode, long for matching
+XMN1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit into the tail diode
+XMP0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ tail diode, one sixth of a tail
+XMP2 vnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one unit into the NMOS cascode bias
+XRN vnc nd vss sky130_fd_pr__res_high_po w=0.35 l=60  $ 60 kOhm, so the sinks get 0.3 V that tracks Rref
+XMN2 nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink replica, same density
+XMN3 vpc ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit out of the PMOS cascode bias
+XRP vpc pg vss sky130_fd_pr__res_high_po w=0.35 l=60  $ 60 kOhm, headroom of the PMOS loads
+XMP3 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load replica, near the load density
+
+* Reference mux, vreflo while sel is high
+XMPI selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, drives two gates
+XMNI selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum, drives two gates
+XMNH vsel selb vrefhi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt so that it conducts at 0.75 V at ss
+XMPH vsel sel vrefhi vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt so that it conducts at 0.75 V at ss
+XMNL vsel sel vreflo vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, gate charge only
+XMPL vsel selb vreflo vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, balances injection
+
+* Pair A, bottom plate against vsel
+XMTA sa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ 27 uA tail, wide for 0.17 V at ss, long so gm holds between phases
+XMA1 fx bot sa sa sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt in its own well, moderate inversion for range
+XMA2 fy vsel sa sa sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches MA1
+
+* Pair B, top plate against vreflo
+XMTB sb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ matches MTA
+XMB1 fy top sb sb sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches pair A
+XMB2 fx vreflo sb sb sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches pair A
+
+* Folded cascode
+XMSX fx ib vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ 37 uA, tail plus cascode current
+XMSY fy ib vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ matches MSX
+XMCX dx vnc fx vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ short for a high fold pole
+XMCY o1 vnc fy vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ short for a high fold pole
+XMPX dx vpc px vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ L trades gain against the px pole
+XMPY o1 vpc py vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matches MPX
+XMLX px dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ small so that the mirror pole stays high
+XMLY py dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches MLX
+
+* Wire loads
+Co1 o1 vss 10f  $ wire load
+Cfx fx vss 5f  $ wire load
+Cfy fy vss 5f  $ wire load
+Csa sa vss 5f  $ wire load
+Csb sb vss 5f  $ wire load
+Cvsel vsel vss 5f  $ wire load
+Cdx dx vss 3f  $ wire load
+.ends cbuf_gm
