@@ -9,7 +9,7 @@ BUILD := build
 BENCHES := loop_count loop_pin wake powerdown buffer_ac buffer_op qref_slope \
 	v2i_ac v2i_start integ_gm cmp_delay steer_charge rz_charge
 
-.PHONY: all rtl test clean $(BENCHES) review-r3 review-crossings
+.PHONY: all rtl test clean $(BENCHES) review-r2 review-r3 review-r6 review-r8
 
 all: rtl
 
@@ -32,9 +32,18 @@ test: rtl
 $(BENCHES): rtl
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-# rerun loop_pin with 1 kOhm behind vdump
+# design-review runs
+review-r2: rtl
+	$(SIGNOFF) sim $(CONFIG) rz_charge --corner $(CORNER) --samples 0
+
 review-r3: rtl
-	$(SIGNOFF) sim $(CONFIG) loop_pin --corner tt --samples 0 --at rdump=1k
+	$(SIGNOFF) sim $(CONFIG) loop_pin --corner $(CORNER) --samples 0 --at rdump=1k
+
+review-r6: rtl
+	$(SIGNOFF) sim $(CONFIG) qref_slope --corner $(CORNER) --samples 0
+
+review-r8: rtl
+	$(SIGNOFF) sim $(CONFIG) steer_charge --corner $(CORNER) --samples 0
 
 clean:
 	rm -rf $(BUILD)

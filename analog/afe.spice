@@ -1,4 +1,5 @@
 * Insigma analog front end
+.include analog/cbuf.spice
 .subckt afe vdd vss pin vrefhi vreflo vdump vret ph loop_rst bias_en dec
 
 * bias

@@ -25,14 +25,15 @@ xchip vdd vdig 0 clk rst_n en pin vrefhi vreflo vdump vret count ready done insi
 
 .control
 set num_threads=1
-save pin count vsup#branch
+save pin vreflo count vsup#branch
 tran 2n 80u
 
 * average over the first window, 15 us to 79 us
 meas tran pin_avg avg v(pin) from=15u to=79u
+meas tran ref_avg avg v(vreflo) from=15u to=79u
 meas tran isup_avg avg i(vsup) from=15u to=79u
 meas tran count_v find v(count) at=79.5u
-let dv_mv = (pin_avg - 0.35)*1000
+let dv_mv = (pin_avg - ref_avg)*1000
 let idd_ua = abs(isup_avg)*1e6
 let n5 = floor(count_v*1000+0.5)
 echo "dv_mv = $&dv_mv"
