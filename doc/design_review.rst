@@ -11,7 +11,8 @@ Unless a row says otherwise, a run is
 schematic (kit models, junction areas and estimated wire loads, no layout),
 made on 2026-12-22 from the sources of the commit that adds this file.
 Figures at ss_cold and ff_hot and on mismatch samples come from the whole
-``signoff run signoff/insigma.toml`` of the same day.
+``signoff run signoff/insigma.toml`` that ``.ci/run`` made on a clean clone
+the same day.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +111,8 @@ Figures at ss_cold and ff_hot and on mismatch samples come from the whole
      - ``steer_charge`` (decision density 0.78): average charge into
        ``vint`` per period 0.0060 fC at tt (row ``steer_return``, at most
        0.1 fC, met), 0.0116 (ss_cold), 0.0032 (ff_hot); charge per decision
-       355 fC at tt. The row ``steer_return_mismatch`` runs it on 10 mismatch
-       samples in CI.
+       355 fC at tt. On 10 mismatch samples at tt (row
+       ``steer_return_mismatch``): 0.0058 to 0.0062 fC, met.
 
 Second review
 -------------
