@@ -17,27 +17,41 @@ rrst rst_src rst_n 1k
 ven en_src 0 pwl(0 0 500n 0 501n {vdd})
 ren en_src en 1k
 
+* references, with meters on vrefhi, vreflo and vret
+xrefs 0 vrefhi_src vreflo_src vdump vret_src bench_refs rdump={rdump}
+vmeter_hi vrefhi_src vrefhi 0
+vmeter_lo vreflo_src vreflo 0
+vmeter_ret vret_src vret 0
+
 * 5.0 uA: (1.8 V - 0.35 V) / 290 kOhm
-xrefs 0 vrefhi vreflo vdump vret bench_refs rdump={rdump}
 rsens sensor pin 290k
 cpin pin 0 20p
 xchip vdd vdig 0 clk rst_n en pin vrefhi vreflo vdump vret count ready done insigma_chip window=256
 
 .control
 set num_threads=1
-save pin vreflo count vsup#branch
+save pin vreflo count vsup#branch vmeter_hi#branch vmeter_lo#branch vmeter_ret#branch
 tran 2n 80u
 
 * average over the first window, 15 us to 79 us
 meas tran pin_avg avg v(pin) from=15u to=79u
 meas tran ref_avg avg v(vreflo) from=15u to=79u
 meas tran isup_avg avg i(vsup) from=15u to=79u
+meas tran ihi_avg avg i(vmeter_hi) from=15u to=79u
+meas tran ilo_avg avg i(vmeter_lo) from=15u to=79u
+meas tran iret_avg avg i(vmeter_ret) from=15u to=79u
 meas tran count_v find v(count) at=79.5u
 let dv_mv = (pin_avg - ref_avg)*1000
 let idd_ua = abs(isup_avg)*1e6
 let n5 = floor(count_v*1000+0.5)
 echo "dv_mv = $&dv_mv"
 echo "idd_ua = $&idd_ua"
+let ihi_na = ihi_avg*1e9
+let ilo_na = ilo_avg*1e9
+let iret_ua = iret_avg*1e6
 echo "n5 = $&n5"
+echo "ihi_na = $&ihi_na"
+echo "ilo_na = $&ilo_na"
+echo "iret_ua = $&iret_ua"
 .endc
 .end

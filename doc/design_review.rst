@@ -137,8 +137,11 @@ Two further cases came from reading the plan against the specification.
      - The resistor returns to its own pin, ``vret`` (0.75 V), so ``vrefhi``
        carries gate current only. The allowed source impedance of each
        reference pin is in the README.
-     - ``steer_charge`` at tt: node n sits 157 mV below ``vret``, that is
-       1.2 uA average through R into ``vret`` and none into ``vrefhi``.
+     - ``loop_pin`` at tt: 1.3 uA average from ``vret``, and 11.8 nA into
+       ``vrefhi`` (-11.8 nA into ``vreflo``), which is the buffer's input mux
+       moving charge between the two and shifts Qref by 0.006% through
+       1 kOhm each. Rows ``vrefhi_load`` and ``vreflo_load`` (within 40 nA),
+       met at tt.
    * - R10
      - major
      - The buffer-lag term of the INL budget holds at 20 pF. At 10 pF the pin

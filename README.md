@@ -54,10 +54,12 @@ The levels of `vdump` and `vret` set no figure. The reference pins must be fed t
 
 | Pin | Current it carries | Source impedance in the benches |
 |---|---|---|
-| `vrefhi` | gate current, and the charge that sets `vint` during the wake hold | 1 kOhm |
-| `vreflo` | gate current only | 1 kOhm |
+| `vrefhi` | gate current, the charge that sets `vint` during the wake hold, and the buffer's input mux charge (12 nA average at 5 uA) | 1 kOhm |
+| `vreflo` | gate current and the same mux charge in return (-12 nA average at 5 uA) | 1 kOhm |
 | `vdump` | up to 6.4 uA average at full scale, switched each period | 100 Ohm, and 1 kOhm in the R3 run |
-| `vret` | about 1.2 uA average at 5 uA through the steering resistor | 100 Ohm |
+| `vret` | 1.3 uA average at 5 uA through the steering resistor | 100 Ohm |
+
+The mux charge through 1 kOhm on each of `vrefhi` and `vreflo` moves Qref by 24 uV in 0.4 V (0.006%) at full scale. The rows `vrefhi_load` and `vreflo_load` hold each average within 40 nA. The currents are from `loop_pin` at tt (`signoff sim signoff/insigma.toml loop_pin --corner tt --samples 0`).
 
 ## Results
 
@@ -93,6 +95,8 @@ The project's own rows come from the design review (`doc/design_review.rst`):
 | `comparator_resolve`, ns | 10 max | 0.57 | 1.18 | 0.41 | `cmp_delay` |
 | `steer_return_mismatch`, fC, 10 samples | 0.1 max | 0.0058 to 0.0062 | | | `steer_charge` |
 | `integrator_gm`, uS | 14 to 26 | 19.76 | 20.17 | 19.69 | `integ_gm` |
+
+The rows `vrefhi_load` and `vreflo_load` were added after that run (11.8 and -11.8 nA at tt, see Ports).
 
 Supply current while converting 5 uA at tt is 349 uA. A top-level run of one converter (`loop_pin`, 80 us, that is the wake and one 256-cycle window) took 151 s of CPU time on one core at tt, within the 5-minute budget, timed around `signoff sim signoff/insigma.toml loop_pin --corner tt --samples 0`. `loop_count` runs two converters in one process and took 349 s in the same way. The whole `.ci/run` took 16 minutes on 8 cores (87 CPU minutes).
 
