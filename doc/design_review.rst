@@ -140,8 +140,8 @@ Two further cases came from reading the plan against the specification.
      - ``loop_pin`` at tt: 1.3 uA average from ``vret``, and 11.8 nA into
        ``vrefhi`` (-11.8 nA into ``vreflo``), which is the buffer's input mux
        moving charge between the two and shifts Qref by 0.006% through
-       1 kOhm each. Rows ``vrefhi_load`` and ``vreflo_load`` (within 40 nA),
-       met at tt.
+       1 kOhm each. Rows ``vrefhi_load`` and ``vreflo_load`` (within 40 nA):
+       9.6 to 14.8 nA over the three corners, met.
    * - R10
      - major
      - The buffer-lag term of the INL budget holds at 20 pF. At 10 pF the pin

@@ -48,8 +48,10 @@ Charge buffer step error over the limit on one mismatch sample
 Seen: ``buffer_op`` on 10 mismatch samples at tt gave a worst step error of
 106 uV against the 100 uV row ``buffer_restore_mismatch`` (43.6 uV without
 mismatch).
-Cause: the phase-1 loop gain (77 dB at tt) leaves the first stage's residual
-offset difference between the two pairs.
+Cause: not yet confirmed. Without mismatch the finite phase-1 loop gain
+(77 dB at tt) accounts for the 44 uV. Sample 1 has a static offset of 18 mV,
+and pair A's input moves 0.4 V in common mode between phases, so a small change
+of that offset with common mode is the likely cause.
 Fix: none yet; the row stands in ``signoff/pending`` with its figure.
 
 Integrator Gm not linear over +-0.3 V
@@ -62,8 +64,8 @@ it is built.
 
 Charge buffer leaks in power-down
 ---------------------------------
-Seen: about 0.33 uA into ``vdd`` from ``cbuf`` alone at ff_hot in a block
-deck with its bias currents off.
+Seen: about 0.33 uA into ``vdd`` from ``cbuf`` alone at ff_hot, in a block
+deck with its bias currents off that is not kept in the project.
 Cause: the buffer has no enable of its own; with its bias mirrors off, the
 output stage gates float and their subthreshold current remains.
 Fix: none yet; the whole macro meets ``powerdown_current`` (0.63 uA at

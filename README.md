@@ -63,7 +63,7 @@ The mux charge through 1 kOhm on each of `vrefhi` and `vreflo` moves Qref by 24 
 
 ## Results
 
-Every figure below is from the schematic (kit models, junction areas and estimated wire loads, no layout). They come from `.ci/run` on a clean clone of commit 84f1dde on 2026-12-22, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below is from the schematic (kit models, junction areas and estimated wire loads, no layout). They come from `.ci/run` on a clean clone of commit b02ada3 on 2026-12-22, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -95,10 +95,10 @@ The project's own rows come from the design review (`doc/design_review.rst`):
 | `comparator_resolve`, ns | 10 max | 0.57 | 1.18 | 0.41 | `cmp_delay` |
 | `steer_return_mismatch`, fC, 10 samples | 0.1 max | 0.0058 to 0.0062 | | | `steer_charge` |
 | `integrator_gm`, uS | 14 to 26 | 19.76 | 20.17 | 19.69 | `integ_gm` |
+| `vrefhi_load`, nA | +-40 | 11.8 | 9.6 | 14.8 | `loop_pin` |
+| `vreflo_load`, nA | +-40 | -11.8 | -9.6 | -14.8 | `loop_pin` |
 
-The rows `vrefhi_load` and `vreflo_load` were added after that run (11.8 and -11.8 nA at tt, see Ports).
-
-Supply current while converting 5 uA at tt is 349 uA. A top-level run of one converter (`loop_pin`, 80 us, that is the wake and one 256-cycle window) took 151 s of CPU time on one core at tt, within the 5-minute budget, timed around `signoff sim signoff/insigma.toml loop_pin --corner tt --samples 0`. `loop_count` runs two converters in one process and took 349 s in the same way. The whole `.ci/run` took 16 minutes on 8 cores (87 CPU minutes).
+Supply current while converting 5 uA at tt is 349 uA. A top-level run of one converter (`loop_pin`, 80 us, that is the wake and one 256-cycle window) took 151 s of CPU time on one core at tt, within the 5-minute budget, timed around `signoff sim signoff/insigma.toml loop_pin --corner tt --samples 0`. `loop_count` runs two converters in one process and took 349 s in the same way. The whole `.ci/run` took 16 minutes on 8 cores (92 CPU minutes).
 
 ## Building and testing
 
