@@ -33,17 +33,12 @@ $(BENCHES): rtl
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # design-review runs
-review-r2: rtl
-	$(SIGNOFF) sim $(CONFIG) rz_charge --corner $(CORNER) --samples 0
+review-r2: rz_charge
+review-r6: qref_slope
+review-r8: steer_charge
 
 review-r3: rtl
 	$(SIGNOFF) sim $(CONFIG) loop_pin --corner $(CORNER) --samples 0 --at rdump=1k
-
-review-r6: rtl
-	$(SIGNOFF) sim $(CONFIG) qref_slope --corner $(CORNER) --samples 0
-
-review-r8: rtl
-	$(SIGNOFF) sim $(CONFIG) steer_charge --corner $(CORNER) --samples 0
 
 clean:
 	rm -rf $(BUILD)
