@@ -1,16 +1,10 @@
 * Return-to-zero drive: charge leaving the pin on decisions 1,0,0,1,0
 .include analog/cbuf.spice
+.include benches/refs.spice
 
 * Supplies, references and bias as from the V2I
 Vdd vdd 0 {vdd}
-Vhi hi_s 0 0.75
-Rhi hi_s vrefhi 1k
-Vlo lo_s 0 0.35
-Rlo lo_s vreflo 1k
-Vdump dump_s 0 0.35
-Rdump dump_s vdump 100
-Vret ret_s 0 0.75
-Rret ret_s vret 100
+Xrefs 0 vrefhi vreflo vdump vret bench_refs
 Ibg vdd ib_cbuf 5u
 Ibr vdd ib_ref 5u
 Ibc vdd ib_cmp 5u
