@@ -6,16 +6,16 @@
 xbias vdd vss vreflo bias_en ib_cbuf ib_ref ib_integ ib_cmp ib_steer v2i
 
 * reference charge buffer and Cref
-xcbuf vdd vss vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref cbuf
+xcbuf vdd vss vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref bias_en cbuf
 
 * second integrator
-xinteg vdd vss pin vreflo vrefhi vint ib_integ loop_rst integ
+xinteg vdd vss pin vreflo vrefhi vint ib_integ loop_rst bias_en integ
 
 * clocked comparator
-xcmp vdd vss vint vrefhi ph loop_rst take dec ib_cmp cmp
+xcmp vdd vss vint vrefhi ph loop_rst take dec ib_cmp bias_en cmp
 
 * inner-loop steering
-xsteer vdd vss vint vret ph take ib_steer loop_rst steer
+xsteer vdd vss vint vret ph take ib_steer loop_rst bias_en steer
 
 * wire loads between blocks
 cw_pin pin vss 150f

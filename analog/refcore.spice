@@ -1,10 +1,18 @@
 * Reference capacitor and output stage
-.subckt refcore vdd vss o1 top bot pin vdump ph take loop_rst sel ib
+.subckt refcore vdd vss o1 top bot pin vdump ph take loop_rst sel ib bias_en
 
 * Bias from the 5 uA input
 XMN0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit diode, long for matching
 XMN1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units into the load diode
 XMP0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ load diode, one sixteenth of the pull-up
+
+* Power down
+* Each bias gate is pulled to its off rail, so no device is left on a floating gate.
+XMPE en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ logic size
+XMNE en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ logic size
+XMPOFF vbp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ turns the pull-up off
+XMNOFF1 ib en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clears the bias input
+XMNOFF2 o1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ turns the driver off
 
 * Output stage
 XMLD bot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 175 uA class A pull-up

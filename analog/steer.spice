@@ -1,5 +1,11 @@
 * Insigma inner-loop current steering
-.subckt steer vdd vss vint vret ph take ib loop_rst
+.subckt steer vdd vss vint vret ph take ib loop_rst bias_en
+
+* Power down
+* Each bias gate is pulled to its off rail, so no device is left on a floating gate.
+XMPE en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ logic size
+XMNE en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ logic size
+XMOFF1 ib en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls ib to vss
 
 * steering current, 0.72 of ib
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA diode, long for matching

@@ -24,7 +24,7 @@ Rrst loop_rst 0 500
 Vtk tk_s 0 pwl(0 0 0.76u 0 0.761u {vdd} 0.876u {vdd} 0.877u 0)
 Rtk tk_s take 500
 
-Xbuf vdd 0 vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref cbuf
+Xbuf vdd 0 vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref vdd cbuf
 
 .control
 set num_threads=1

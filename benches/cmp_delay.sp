@@ -27,7 +27,7 @@ Vin ins 0 PWL(0 0.751 950n 0.751 951n 0.755 1200n 0.755 1201n 0.745 1450n 0.745 
 Rin ins vint 1k
 
 * device under test
-Xdut vdd 0 vint vrefhi ph loop_rst take dec ib cmp
+Xdut vdd 0 vint vrefhi ph loop_rst take dec ib vdd cmp
 
 * take load: switch driver input and wiring
 Ctake take 0 30f

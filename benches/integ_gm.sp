@@ -21,7 +21,7 @@ Vrst loop_rst 0 0
 * hold vint at the comparator threshold and read the output current
 Vout vint 0 0.75
 
-Xdut vdd 0 pin vreflo vrefhi vint ib loop_rst integ
+Xdut vdd 0 pin vreflo vrefhi vint ib loop_rst vdd integ
 
 .control
 set num_threads=1

@@ -30,7 +30,7 @@ Rtk tk_s take 500
 * Start the pin where the draw leaves it at the set point
 .ic v(pin_ext)={v0}
 
-Xbuf vdd 0 vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref cbuf
+Xbuf vdd 0 vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref vdd cbuf
 
 .control
 set num_threads=1

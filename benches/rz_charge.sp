@@ -26,9 +26,9 @@ Vint int_s 0 pwl(0 0.755 625n 0.755 626n 0.745 1125n 0.745 1126n 0.755 1375n 0.7
 Rint int_s vint 1k
 
 * Blocks as in the front end, without the integrator, which vint replaces
-Xbuf vdd 0 vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref cbuf
-Xcmp vdd 0 vint vrefhi ph loop_rst take dec ib_cmp cmp
-Xsteer vdd 0 vint vret ph take ib_steer loop_rst steer
+Xbuf vdd 0 vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref vdd cbuf
+Xcmp vdd 0 vint vrefhi ph loop_rst take dec ib_cmp vdd cmp
+Xsteer vdd 0 vint vret ph take ib_steer loop_rst vdd steer
 Ctake take 0 40f
 Cdec dec 0 5f
 

@@ -50,7 +50,7 @@ Bhold vint holds I = (v(vint) - v(holds)) * (5e-8 + 1e-4*exp(-time/2u))
 
 * device under test, vint current through a meter
 Vmeter vint vint_cell 0
-Xdut vdd 0 vint_cell vret ph take ib loop_rst steer
+Xdut vdd 0 vint_cell vret ph take ib loop_rst vdd steer
 
 * tight charge tolerance, the figure is a few aC per period out of 0.4 pC moved
 .option reltol=1e-5 chgtol=1e-17 abstol=1e-14
