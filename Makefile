@@ -9,9 +9,11 @@ BUILD := build
 BENCHES := loop_count loop_pin wake powerdown buffer_ac buffer_op qref_slope \
 	v2i_ac v2i_start integ_gm cmp_delay steer_charge rz_charge
 
-.PHONY: all rtl test clean $(BENCHES) review-r2 review-r3 review-r6 review-r8
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-all: rtl
+.PHONY: all rtl layout layout-png test clean $(BENCHES) review-r2 review-r3 review-r6 review-r8
+
+all: rtl layout
 
 # compile the controller for ngspice's d_cosim
 rtl: $(BUILD)/rtl/insigma_ctrl.vvp $(BUILD)/rtl/insigma_ctrl_pair.vvp
@@ -24,12 +26,21 @@ $(BUILD)/rtl/insigma_ctrl_pair.vvp: rtl/insigma_ctrl.sv benches/insigma_ctrl_pai
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
 
-# run the whole sign-off
-test: rtl
+# draw the reference core
+layout:
+	$(PYTHON_EXE) layout/refcore.py
+
+# write the picture of the drawn core
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py
+
+# run the whole sign-off, drawn core first
+test: all
+	$(SIGNOFF) run signoff/refcore.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # run one bench at one corner (make loop_pin CORNER=ss_cold)
-$(BENCHES): rtl
+$(BENCHES): all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # design-review runs
@@ -37,8 +48,19 @@ review-r2: rz_charge
 review-r6: qref_slope
 review-r8: steer_charge
 
-review-r3: rtl
+review-r3: all
 	$(SIGNOFF) sim $(CONFIG) loop_pin --corner $(CORNER) --samples 0 --at rdump=1k
 
 clean:
 	rm -rf $(BUILD)
+
+# block benches at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := v2i_ac v2i_start buffer_ac buffer_op qref_slope integ_gm \
+	cmp_delay steer_charge rz_charge
+CROSSING_CORNERS := ss_cold ff_hot_1v62 ss_hot_rclow ff_cold_rchigh
+
+.PHONY: crossings
+crossings: all
+	python3 sweeps/crossings.py --signoff "$(SIGNOFF)" --out $(BUILD)/crossings \
+		--benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)" \
+		--table doc/crossings_table.rst

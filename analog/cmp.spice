@@ -31,10 +31,12 @@ XMN6 out2 ncas fold2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.
 * loads with resistive common-mode feedback
 * The pair of resistors sets the differential gain (gm times R) and feeds the
 * output common mode back to the load gates, so no separate CMFB amplifier is needed.
+* R is kept short because the outputs' time constant sets how far a decision lags a
+* ramping vint; with 1.2 MOhm it lagged by up to 4 mV in the loop.
 XMP6 out1 cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA load, long for output resistance
 XMP7 out2 cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMP6
-XR1 out1 cmfb vss sky130_fd_pr__res_high_po w=0.35 l=1200 $ about 1.2 MOhm, sets about 30 dB
-XR2 out2 cmfb vss sky130_fd_pr__res_high_po w=0.35 l=1200 $ matched to XR1
+XR1 out1 cmfb vss sky130_fd_pr__res_high_po w=0.35 l=150 $ about 150 kOhm, about 12 dB, so the preamp follows a ramping vint
+XR2 out2 cmfb vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to XR1
 
 * latch clock, held low by ph low or loop_rst high
 XMI1 reset_n loop_rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic

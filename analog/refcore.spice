@@ -15,10 +15,10 @@ XMNOFF1 ib en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMNOFF2 o1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ turns the driver off
 
 * Output stage
-XMLD bot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 175 uA class A pull-up
-XMDR bot o1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ short, its gm sets the second pole
-XRZ bot cz vss sky130_fd_pr__res_high_po w=0.35 l=10  $ 11 kOhm, places the zero near the second pole
-XCC cz o1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF Miller capacitor
+XMLD bot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58  $ about 220 uA class A pull-up, for the gm of the longer driver
+XMDR bot o1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ L 0.2 for output resistance, since bot moves 0.4 V between phases
+XRZ bot cz vss sky130_fd_pr__res_high_po w=0.35 l=7  $ 8 kOhm, places the zero near the second pole
+XCC cz o1 sky130_fd_pr__cap_mim_m3_1 w=13 l=13  $ 0.35 pF Miller capacitor
 
 * Reference capacitor, top plate first
 XCR1 top bot sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF of the 4 pF
@@ -64,13 +64,4 @@ XMPI7 rstb loop_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XMNI7 rstb loop_rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum
 XMPI8 gpre rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
 XMNI8 gpre rstb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum
-
-* Wire loads
-Cbot bot vss 30f  $ wire load
-Ctop top vss 10f  $ wire load
-Cpin pin vss 20f  $ wire load
-Co1 o1 vss 5f  $ wire load
-Ccz cz vss 3f  $ wire load
-Cgpin gpin vss 3f  $ wire load
-Cgset gset vss 3f  $ wire load
 .ends refcore
