@@ -57,7 +57,7 @@ clean:
 # block benches at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := v2i_ac v2i_start buffer_ac buffer_op qref_slope integ_gm \
 	cmp_delay steer_charge rz_charge
-CROSSING_CORNERS := ss_cold ff_hot_1v62 ss_hot_rclow ff_cold_rchigh
+CROSSING_CORNERS := ss_cold ff_hot_1v62 ss_hot_rclow ff_cold_rchigh ff_hot_rchigh
 
 .PHONY: crossings
 crossings: all

@@ -20,7 +20,7 @@ XRN vnc nd vss sky130_fd_pr__res_high_po w=0.35 l=60  $ 60 kOhm, so the sinks ge
 XMN2 nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink replica, same density
 XMN3 vpc ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit out of the PMOS cascode bias
 XRP vpc pg vss sky130_fd_pr__res_high_po w=0.35 l=60  $ 60 kOhm, headroom of the PMOS loads
-XMP3 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load replica, near the load density
+XMP3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load replica, near the load density
 
 * Reference mux, vreflo while sel is high
 XMPI selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, drives two gates
@@ -47,8 +47,8 @@ XMCX dx vnc fx vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps
 XMCY o1 vnc fy vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ short for a high fold pole
 XMPX dx vpc px vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ L trades gain against the px pole
 XMPY o1 vpc py vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matches MPX
-XMLX px dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ small so that the mirror pole stays high
-XMLY py dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches MLX
+XMLX px dx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ small so that the mirror pole stays high, regular Vt so the cascode keeps its Vds at ff_hot
+XMLY py dx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches MLX
 
 * Wire loads
 Co1 o1 vss 10f  $ wire load

@@ -31,6 +31,13 @@ XMSP pin gpin top vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 XMSS vdump gset top vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ S_set, wide because its resistance adds a phase-1 pole
 XMSR pin gpre vdump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ S_pre, 40 pF settles well within the wake hold
 
+* Decouple the dump node
+* The top plate's charge must close on chip at every restore and at S_set's turn-off. Through the
+* source impedance of vdump it moved Qref by 8 fC at 1 kOhm and added a pole to the restore loop.
+* The bottom plates are on vdump, so their substrate capacitance adds to the decoupling.
+XCD1 vss vdump sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF of the 2 pF
+XCD2 vss vdump sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF of the 2 pF, 1 pF left 0.8 fC at 100 Ohm
+
 * Gate take with ph
 XMPG1A idle take vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
 XMPG1B idle ph vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum

@@ -36,7 +36,8 @@ xchips vdd vdig 0
 .control
 set num_threads=1
 save count4 count2 ready4 ready2 pin4 pin2
-tran 2n 80u
+* A 10 ns step limit cut the run time by a fifth and moved no count or decision in loop_pin.
+tran 10n 80u
 
 * read the first window
 meas tran count4_v find v(count4) at=79.5u

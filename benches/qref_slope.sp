@@ -1,7 +1,7 @@
 * Reference charge against pin slope
 .include analog/cbuf.spice
 
-.param rsens=290k v0=0.43
+.param rsens=290k v0=0.43 dump_level=0.35 rdump=100
 
 * Supply the references and bias
 Vdd vdd 0 {vdd}
@@ -9,8 +9,8 @@ Vhi hi_s 0 0.75
 Rhi hi_s vrefhi 1k
 Vlo lo_s 0 0.35
 Rlo lo_s vreflo 1k
-Vdump dump_s 0 0.35
-Rdump dump_s vdump 100
+Vdump dump_s 0 {dump_level}
+Rdump dump_s vdump {rdump}
 Ibg vdd ib_cbuf 5u
 Ibr vdd ib_ref 5u
 
@@ -32,10 +32,16 @@ Rtk tk_s take 500
 
 Xbuf vdd 0 vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref vdd cbuf
 
+* Resolve the charge to 0.1 fC
+* At the default tolerances and a 0.2 ns step, q_lo_fc was off by up to 5 fC and dq_fc by up to 7 fC from a converged run.
+.option reltol=1e-4 abstol=1e-14 chgtol=1e-16
+
 .control
 set num_threads=1
 save v(pin_ext) i(vmeas)
 let q = vector(2)
+let start = vector(2)
+let qd = vector(3)
 let k = 0
 foreach r 145Meg 290k
   alterparam rsens = $r
@@ -44,18 +50,19 @@ foreach r 145Meg 290k
   echo "running with $r from 1.8 V"
   let vstart = 0.43
   foreach pass 1 2
-    tran 0.2n 0.45u
+    tran 0.1n 0.45u
     meas tran vend find v(pin_ext) at=0.372u
     let vstart = vstart + 0.35 - vend
     alterparam v0 = $&vstart
     reset
     echo "rerunning with the pin starting at $&vstart V"
   end
-  tran 0.2n 0.45u
+  tran 0.1n 0.45u
   meas tran qdraw integ i(vmeas) from=0.255u to=0.45u
   meas tran vend find v(pin_ext) at=0.372u
   echo "$r: charge $&qdraw C, pin $&vend V before S_pin opens"
   let q[k] = qdraw*1e15
+  let start[k] = vstart
   let k = k + 1
 end
 let qlo = q[0]
@@ -64,5 +71,33 @@ let dq = abs(qhi - qlo)
 echo "q_lo_fc = $&qlo"
 echo "q_hi_fc = $&qhi"
 echo "dq_fc = $&dq"
+
+* Move the dump source level at the low-current slope
+let vlo = start[0]
+alterparam rsens = 145Meg
+alterparam v0 = $&vlo
+let k = 0
+foreach dump 0.35 0.40
+  alterparam dump_level = $dump
+  reset
+  echo "running with the dump source at $dump V through 100 Ohm"
+  tran 0.1n 0.45u
+  meas tran qdraw integ i(vmeas) from=0.255u to=0.45u
+  let qd[k] = qdraw*1e15
+  let k = k + 1
+end
+
+* Feed the dump source through 1 kOhm
+alterparam dump_level = 0.35
+alterparam rdump = 1k
+reset
+echo "running with the dump source at 0.35 V through 1 kOhm"
+tran 0.1n 0.45u
+meas tran qdraw integ i(vmeas) from=0.255u to=0.45u
+let qd[2] = qdraw*1e15
+let dqv = abs(qd[1] - qd[0])/50
+let dqr = qd[2] - qd[0]
+echo "dq_dvdump_fc_per_mv = $&dqv"
+echo "dq_rdump_fc = $&dqr"
 .endc
 .end

@@ -35,7 +35,8 @@ xchips vdd vdig 0
 .control
 set num_threads=1
 save count5 count4 done5 done4 pin5 pin4
-tran 2n 112u
+* A 10 ns step limit cut the run time by a fifth and moved no count or decision in loop_pin.
+tran 10n 112u
 
 * first done pulse gives the first window start
 meas tran t_done5 when v(done5)=0.9 rise=1

@@ -421,6 +421,20 @@ def main():
     stack(x, y, 3)
     box("met3", x - 0.25, y - 0.25, sheet_left, y + 0.25)
 
+    # draw the dump decoupling below the rows, vss on the top plates and vdump on the bottom plate
+    sheet_top = -3.0
+    dump_units = [(x_first + MARGIN + i * (CREF + 2.0), sheet_top - MARGIN - CREF) for i in range(2)]
+    box("met3", x_first, sheet_top - CREF - 2 * MARGIN, x_first + 2 * CREF + 2.0 + 2 * MARGIN, sheet_top)
+    for ux, uy in dump_units:
+        mim(ux, uy, CREF)
+        x = snap(ux + CREF / 2)
+        stack(x, 0.5, 4)
+        box("met4", x - 0.5, uy + CREF - INSET - 0.5, x + 0.5, 0.75)
+    x = min(cx for kind, cx, cy, net in columns if net == "vdump")
+    stack(x, track_y["vdump"], 3)
+    box("met3", x - 0.25, sheet_top - 0.5, x + 0.25, track_y["vdump"] + 0.25)
+    box("met3", x_first + 2 * CREF + 2.0 + 2 * MARGIN - 0.5, sheet_top - 0.5, x + 0.25, sheet_top)
+
     # write the GDS
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     layout.write(OUT)
