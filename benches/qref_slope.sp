@@ -11,8 +11,13 @@ Vlo lo_s 0 0.35
 Rlo lo_s vreflo 1k
 Vdump dump_s 0 {dump_level}
 Rdump dump_s vdump {rdump}
-Ibg vdd ib_cbuf 5u
-Ibr vdd ib_ref 5u
+
+* Feed the bias as the V2I does, vreflo over a kit resistor, so it tracks the resistor corner
+Vset set 0 0.35
+XRset set sense 0 sky130_fd_pr__res_high_po w=0.35 l=69.5
+Vsense sense 0 0
+Fbg vdd ib_cbuf Vsense 1
+Fbr vdd ib_ref Vsense 1
 
 * Feed the sensor current from 1.8 V into the pin
 Vsens sens 0 1.8
