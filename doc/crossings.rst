@@ -95,6 +95,11 @@ Results
 Reading the figures
 -------------------
 
+``qref_slope`` misses at ``ff_hot_rchigh``, the only row missed. That crossing
+combines the largest Cref (high capacitors) with the slowest charge buffer
+(fast devices at 85 C), so the buffer lags the ramping pin most there. The
+miss is listed in ``signoff/pending`` with its figure and is not mended yet.
+
 ``ff_cold_rchigh`` gives the charge buffer its lowest phase margin. High
 resistors lower the zero of ``XRZ`` and ``XCC`` and fast transistors raise the
 loop gain, so the crossover moves up. ``qref_slope`` is highest at the two
