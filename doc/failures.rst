@@ -30,29 +30,116 @@ Cause: a decimal slip in the MIM size.
 Fix: the size is 22 um x 22 um; the slip is kept as the planted fault
 ``tests/faults/v2i_cc_decimal.patch``, which ``v2i_phase_margin`` catches.
 
-Latch decision lost by the solver at the default tolerance
------------------------------------------------------------
-Seen: ``rz_charge`` at tt decided 1 in its third period with ``vint`` 5 mV
-below ``vrefhi`` and the preamp outputs 175 mV apart in the right direction.
-Cause: at the default ``reltol`` of 1e-3 the solver took a time step longer
-than the latch's regeneration (tens of picoseconds) and settled the
-bistable pair on the wrong side; no circuit effect.
-Fix: the block decks that judge single decisions (``cmp_delay``,
-``rz_charge``) run at ``reltol = 1e-4``. The top-level decks stay at the
-default for run time; a decision settled the wrong way there still draws and
-counts alike, because ``take`` and ``dec`` come from the same latch. Not yet
-measured: how often this happens in the top-level runs.
+Decisions lagging a ramping vint
+--------------------------------
+Seen: ``loop_pin`` at tt counted 12 of 248 decisions whose sign disagreed with
+``vint - vrefhi`` at the latching edge by more than 1 mV (1.2 to 4.2 mV, all
+decided 0 with ``vint`` above ``vrefhi``). The same deck at
+``reltol = 1e-4`` counted 11, so the solver was not the cause.
+Cause: the comparator's preamp output, 20 to 120 mV at the edge, had the sign
+of the decision in every case. The 1.2 MOhm load resistors and their own
+capacitance gave the preamp outputs a time constant of tens of nanoseconds, so
+the latch saw ``vint`` as it was that long before the edge.
+Fix: the load resistors are 150 kOhm (``analog/cmp.spice``). ``loop_pin``
+then counts 0 such decisions at tt, ss_cold and ff_hot at the default
+``reltol``, which the top-level decks keep. The block decks that judge single
+decisions (``cmp_delay``, ``rz_charge``) still run at ``reltol = 1e-4``,
+because ``rz_charge`` once settled the latch on the wrong side at the default
+with its preamp outputs 175 mV apart.
 
 Charge buffer step error over the limit on one mismatch sample
 ---------------------------------------------------------------
 Seen: ``buffer_op`` on 10 mismatch samples at tt gave a worst step error of
 106 uV against the 100 uV row ``buffer_restore_mismatch`` (43.6 uV without
-mismatch).
-Cause: not yet confirmed. Without mismatch the finite phase-1 loop gain
-(77 dB at tt) accounts for the 44 uV. Sample 1 has a static offset of 18 mV,
-and pair A's input moves 0.4 V in common mode between phases, so a small change
-of that offset with common mode is the likely cause.
-Fix: none yet; the row stands in ``signoff/pending`` with its figure.
+mismatch). Adding the power-down devices moved the mismatch draws, and the worst
+of 10 became 78.0 uV with the same circuit, which hid the fault without mending it.
+Cause: the error is static. With phases ten times longer the nominal error is
+39.8 uV instead of 43.6 uV. The output driver XMDR (L = 0.15 um) has a low
+output resistance, and ``bot`` moves 0.4 V between phases, so ``o1`` must move
+28 mV, which the first stage only gives with an input difference of 28 mV over
+its gain. Mismatch lowers that gain and raises the error. Runs on copies of the
+samples' decks at tt: XMDR at L = 0.3 um halved the error of every sample
+(69.6 to 25.3 uV on sample 1, 78.0 to 37.9 uV on sample 6). Holding pair A's
+tail current against its 0.4 V common-mode step halved it (69.6 to 35.1
+uV). A tail of L = 4 um and a held ``vbp`` changed little.
+Fix: XMDR is 40/0.2 um, XMLD is 100 um wide for the driver's gm, and the Miller
+RC is retuned on the drawn core. In the ``.ci/run`` named in the README,
+``buffer_op`` gives 12.9 uV at tt and 93.0 uV worst of 10 samples, so the row is
+met with little margin. On the extracted core, holding pair A's tail current
+no longer halved the worst sample of an earlier draw (88.0 to 81.5 uV), so
+the rest of that error has a cause not yet found.
+
+Charge per decision moved by the source impedance of vdump
+---------------------------------------------------------
+Seen: top-level runs at tt, 4.0 uA, 128-cycle windows counted 78 to 79 with
+``vdump`` fed through 10 kOhm against 80 through 100 Ohm. ``qref_slope`` drew
+1600.9 fC through 100 Ohm, 1609.6 fC through 1 kOhm and 1615.1 fC through
+10 kOhm, while a source level of 0.40 V instead of 0.35 V gave 1599.5 fC.
+Cause: two mechanisms, each confirmed in copies of the bench at tt, ss_cold
+and ff_hot. S_set's channel charge at turn-off could not sink into a stiff
+source, dipped the few-femtofarad ``vdump`` node and reached the top plate
+through the closing S_pin, and the buffer then drew it from the pin (+7.9 fC
+at 1 kOhm at tt, +11.4 fC at ff_hot). An ideal 1 nF on ``vdump`` made one draw
+the same from 100 Ohm to 10 kOhm within 0.1 fC. During the restore the source
+resistance sat in series with Cref inside the buffer's loop, a pole at
+1/(2 pi R 4 pF) that cut the phase-1 margin to 57 deg at 1 kOhm and 27 deg at
+10 kOhm, so a draw that followed a draw took up to 55 fC more at tt.
+Fix: 2 pF of MIM from ``vdump`` to ``vss`` in ``refcore`` (1 pF left 0.8 fC at
+100 Ohm). ``qref_slope`` prints the 1 kOhm term as ``dq_rdump_fc``. The level
+term remains (``dq_dvdump_fc_per_mv``, largest at ss_cold), because pairs A
+and B sit at different common modes and their gm differ, so the README bounds
+the source impedance of ``vdump``.
+
+Charge buffer step error at ff_hot
+----------------------------------
+Seen: with the longer driver and the first retuned RC, ``buffer_op`` gave
+145 uV at ff_hot on the schematic and 172 uV on the extracted core, against
+100 uV, and 531 uV at the crossing of ff, 1.98 V, 85 C with high R and C.
+Cause: the lvt mirror loads XMLX and XMLY left the PMOS cascode XMPX 96 mV at
+ff_hot (``px`` 1.730 V, ``dx`` 1.634 V), too little to keep it saturated.
+A lower XRP (40 kOhm) only took 145 to 113 uV.
+Fix: the mirror loads and their bias replica XMP3 are regular-Vt devices,
+whose larger gate voltage leaves the cascode its headroom. The schematic then
+gave 14.4, 20.7 and 35.2 uV at tt, ss_cold and ff_hot. On the extracted core
+with the bias fed as below, the ``.ci/run`` of the README gives 12.9, 0.5 and
+85.1 uV. About half of the 85 uV at ff_hot is settling: with phases ten times
+longer it is 40.7 uV. Three units of current into the tail diode made it worse
+(118 uV) and were not kept.
+
+Charge buffer benches fed an ideal bias current
+-----------------------------------------------
+Seen: ``buffer_op`` gave 141.7 uV at the crossing ff, 1.98 V, 85 C with high R
+and C.
+Cause: the benches fed ``cbuf_gm`` and ``refcore`` an ideal 5 uA, but the V2I
+gives vreflo over a kit resistor, about 3.8 uA with high resistors. With 5 uA
+through the high 60 kOhm of XRP the PMOS cascode gate sat 0.43 V below its
+replica and left the cascode 0.13 V. With 4.0 and 3.5 uA the error was 41 and
+6.5 uV.
+Fix: ``buffer_op``, ``buffer_ac``, ``qref_slope`` and ``core_ac`` copy the
+current of 0.35 V over a res_high_po resistor into both bias inputs, as
+``steer_charge`` does. The crossing then gives 50.6 uV.
+
+Reference charge unresolved at the default tolerances
+-----------------------------------------------------
+Seen: ``qref_slope`` gave 4.66 to 4.95 fC at the crossing ff, 1.98 V, -40 C
+with high R and C, and 3.87, 3.09 and 2.86 fC for the same circuit at
+``reltol`` of 1e-4, 1e-5 and 1e-6. Adding capacitance to ``vdump`` once moved
+``dq_fc`` at ff_hot from 2.8 to 10.2 fC at the default settings.
+Cause: the figure is the difference of two charges of about 1.8 pC, held to
+4 fC, and the default ``reltol`` of 1e-3 with a 0.2 ns step leaves errors of
+several femtocoulombs in each.
+Fix: the deck runs at ``reltol = 1e-4`` with ``chgtol = 1e-16`` and a 0.1 ns
+step, set as a deck ``.option`` because an ``option`` inside ``.control`` is
+undone by ``reset``.
+
+Phase margin at the crossing of fast devices and high passives
+--------------------------------------------------------------
+Seen: ``buffer_ac`` gave 52.0 deg at ff, 1.98 V, -40 C with high R and C in
+the first ``make crossings``, on the schematic before the drawn core.
+Cause: high resistors put the zero of XRZ and XCC under the crossover, which
+rose to 157 MHz.
+Fix: the shorter XRZ of the drawn core. See ``doc/crossings.rst`` for the
+figures now.
 
 Integrator Gm not linear over +-0.3 V
 -------------------------------------
@@ -64,12 +151,48 @@ it is built.
 
 Charge buffer leaks in power-down
 ---------------------------------
-Seen: about 0.33 uA into ``vdd`` from ``cbuf`` alone at ff_hot, in a block
-deck with its bias currents off that is not kept in the project.
-Cause: the buffer has no enable of its own; with its bias mirrors off, the
-output stage gates float and their subthreshold current remains.
-Fix: none yet; the whole macro meets ``powerdown_current`` (0.63 uA at
-ff_hot), but the buffer takes half of it.
+Seen: about 0.33 uA into ``vdd`` from ``cbuf`` alone at ff_hot, with the
+output-stage gates floating once the bias mirrors were off.
+Cause: no block had an enable of its own, so every gate that the bias sets was
+left to float.
+Fix: every block takes ``bias_en`` and pulls each such gate to its off rail.
+The leakage remains, because it is the off current of the wide output stage
+(XMLD and XMDR in series), not of a floating gate. ``powerdown`` at ff_hot
+prints 306 nA for ``refcore`` of 0.344 uA in all.
+
+Metal 4 over the MIM counted as top-to-bottom capacitance
+--------------------------------------------------------
+Seen: the first drawn core, with a full metal 4 plate over each Cref unit,
+extracted 161 fF between ``top`` and ``bot``, and ``qref_slope`` on the
+extracted core drew 1672 fC per decision against 1601 fC on the schematic,
+which would have moved the count at 4.0 uA from 160 to 153.
+Cause: Magic's extraction counts metal 4 over metal 3 at 84 aF/um2 across the
+whole MIM area, although the capm plate between them is at the potential of
+metal 4. Shrinking each plate by 1 um only took 187 fF to 161 fF.
+Fix: metal 4 covers a 1.2 um strip on the switch-side edge of each unit, over
+one column of via3. The extracted coupling is 34.5 fF and ``qref_slope`` draws
+1621.5 fC at tt on the extracted core.
+
+Drawn core: vias of one net too close
+-------------------------------------
+Seen: KLayout DRC flagged via.1a_b, via.2 and m2.2 where a p-row column and an
+n-row column of the same net stood a few tenths of a micrometre apart.
+Fix: columns of one net share an x position exactly or stand a full lane apart.
+
+Drawn core: phase margin at ss_cold after extraction
+----------------------------------------------------
+Seen: ``core_ac`` at ss_cold gave 58.3 deg with the first Miller RC, and 56.7
+deg once the longer driver was in.
+Cause: the zero resistor (res_high_po, high at ss_cold) put the zero above the
+second pole there. A longer XRZ made it worse (51 deg at 10 um).
+Fix: XRZ of 7 um and XCC of 13 x 13 um, which also kept ``qref_slope`` lowest.
+
+Charge buffer first stage listed without a layout
+-------------------------------------------------
+Seen: listing ``cbuf_gm`` with ``layout = ""`` in ``signoff/refcore.toml``
+made the ``core_phase_margin`` row fail as not drawn.
+Fix: ``benches/core_ac.sp`` includes ``analog/cbuf_gm.spice`` itself, and only
+``refcore`` is listed there.
 
 CI stopped before building
 --------------------------

@@ -4,7 +4,7 @@ Insigma is a hard macro on SKY130 that converts the current drawn through an off
 
 The inner-loop current steering follows M. Radfar, *Analog and Mixed-Signal Circuit Design for Internet of Things Applications*, PhD dissertation, University of California, Irvine, 2018, sections 2.2.6 and 2.3.5. The charge-returning steering cell, the return-to-zero switch drive and the separate reference pins are this design's own.
 
-This release is a first cut. Every analog block exists as hand-written transistors and the whole loop counts in ngspice at every corner, but nothing is drawn yet, and the chip model and the controller's own verification are not built. What is open is listed in `signoff/pending`.
+Every analog block exists as hand-written transistors, and the reference core (`refcore`: the charge buffer's output stage, Cref and its switches) is drawn, DRC and LVS clean, and simulated from its extraction in every bench of `signoff/insigma.toml`. The whole loop counts in ngspice at every corner with the extracted core. The chip model and the controller's own verification are not built yet. What is open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -15,7 +15,7 @@ This release is a first cut. Every analog block exists as hand-written transisto
      |          |                              |
    S_pin      S_pre (wake hold only)     integ: Gm --> vint (Cint 8 pF)
      |          |                          ^ vreflo           |      ^
-  Cref top --S_set-- vdump                                    |      | Cc 8 pF
+  Cref top --S_set-- vdump (2 pF on chip)                     |      | Cc 8 pF
   Cref bottom <-- refcore output stage          cmp vs vrefhi |    node n --R-- vret
      ^                                            | take (RZ) |      ^
   cbuf_gm: pair A (bottom, sel), pair B (top, vreflo)         |      | sink 3.6 uA
@@ -29,7 +29,7 @@ The controller (`rtl/insigma_ctrl.sv`) drives the phase clock `ph` through a clo
 
 On each rising edge of `ph` the comparator latches `vint` against `vrefhi`. Its `take` output rises only when the latch has resolved to 1 and is cleared while `ph` is low, so no switch ever acts on an old decision. While `take` is high, Cref's top plate is on the pin, the buffer moves its bottom plate until the voltage across Cref is 0 V, and Qref leaves the pin whatever the pin voltage is. The steering sink pulls 3.6 uA from node n for the same time. While `ph` is low the top plate returns to `vdump` and the buffer restores 0.4 V across Cref.
 
-When `en` rises, the controller synchronises it over two clock cycles, turns the bias on and holds the loop for 24 cycles with `loop_rst` (pin precharged to `vdump`, `vint` and node n held, latches cleared). It then lets the loop run for 32 cycles and starts the first window 14.5 us after `en`. Windows of `window` cycles follow back to back. At the end of each, `count` takes the number of decisions and `done` pulses for one cycle. `ready` stays high while `count` holds a valid window. When `en` falls, a window in progress is abandoned, every pin switch opens and the bias turns off, so the pin floats to the sensor supply and no sensor current flows. `window` = 0 holds the counter, and a count above 65535 saturates.
+When `en` rises, the controller synchronises it over two clock cycles, turns the bias on and holds the loop for 24 cycles with `loop_rst` (pin precharged to `vdump`, `vint` and node n held, latches cleared). It then lets the loop run for 32 cycles and starts the first window 14.5 us after `en`. Windows of `window` cycles follow back to back. At the end of each, `count` takes the number of decisions and `done` pulses for one cycle. `ready` stays high while `count` holds a valid window. When `en` falls, a window in progress is abandoned, every pin switch opens and the bias turns off, so the pin floats to the sensor supply and no sensor current flows. Every block takes `bias_en` and pulls each gate that its bias sets to the off rail, so nothing is left floating in power-down. `window` = 0 holds the counter, and a count above 65535 saturates.
 
 ## Ports
 
@@ -38,7 +38,7 @@ When `en` rises, the controller synchronises it over two clock cycles, turns the
 | `pin` | analog | sensor connection, 10 to 40 pF off chip |
 | `vrefhi` | analog in | 0.75 V, upper reference and comparator threshold |
 | `vreflo` | analog in | 0.35 V, lower reference, pin set point and bias reference |
-| `vdump` | analog in | 0.35 V, absorbs the top plate's charge on every restore and the precharge at wake |
+| `vdump` | analog in | 0.35 V, absorbs the top plate's charge on every restore and the precharge at wake, decoupled by 2 pF on chip |
 | `vret` | analog in | 0.75 V, return level of the steering resistor |
 | `vdd`, `vss` | supply | analog supply, 1.62 to 1.98 V |
 | `vdig` | supply | standard-cell supply |
@@ -50,55 +50,68 @@ When `en` rises, the controller synchronises it over two clock cycles, turns the
 | `done` | out | one-cycle pulse when `count` is updated |
 | `ready` | out | `count` holds a valid window |
 
-The levels of `vdump` and `vret` set no figure. The reference pins must be fed through at most the source impedances below, which are those the benches were run with.
+The level of `vret` sets no figure. The reference pins must be fed through at most the source impedances below.
 
 | Pin | Current it carries | Source impedance in the benches |
 |---|---|---|
 | `vrefhi` | gate current, the charge that sets `vint` during the wake hold, and the buffer's input mux charge (12 nA average at 5 uA) | 1 kOhm |
 | `vreflo` | gate current and the same mux charge in return (-12 nA average at 5 uA) | 1 kOhm |
-| `vdump` | up to 6.4 uA average at full scale, switched each period | 100 Ohm, and 1 kOhm in the R3 run |
+| `vdump` | up to 6.4 uA average at full scale, switched each period | 100 Ohm, at most 1 kOhm |
 | `vret` | 1.3 uA average at 5 uA through the steering resistor | 100 Ohm |
 
 The mux charge through 1 kOhm on each of `vrefhi` and `vreflo` moves Qref by 24 uV in 0.4 V (0.006%) at full scale. The rows `vrefhi_load` and `vreflo_load` hold each average within 40 nA. The currents are from `loop_pin` at tt (`signoff sim signoff/insigma.toml loop_pin --corner tt --samples 0`).
 
+The 2 pF on `vdump` closes the top plate's charge on chip at every restore and at S_set's turn-off, so the source impedance of `vdump` no longer moves Qref by itself. `qref_slope` prints that term as `dq_rdump_fc`, the charge per decision through 1 kOhm less that through 100 Ohm (-0.13, -0.16 and 0.07 fC at tt, ss_cold and ff_hot, against 5.4, 2.8 and 8.1 fC in `qref_slope` on the extracted core of commit 7655cc4, before the 2 pF was added). The level of `vdump` still moves Qref a little, because pairs A and B of the buffer sit at different common modes. `qref_slope` prints it as `dq_dvdump_fc_per_mv` (0.016, 0.080 and 0.064 fC/mV at tt, ss_cold and ff_hot). The average dump current equals the sensor current I, so a source resistance R lifts `vdump` by R·I, and after the two-point trim the transfer bows by k·R·I_FS/(4·Q0) of full scale, where k is that figure and Q0 the charge per decision. To keep this below 0.01% at ss_cold (k = 0.080 fC/mV, Q0 = 1818 fC) and at ff_hot (0.064 fC/mV, 1432 fC), R must stay below 1.8 kOhm, so feed `vdump` through at most 1 kOhm.
+
 ## Results
 
-Every figure below is from the schematic (kit models, junction areas and estimated wire loads, no layout). They come from `.ci/run` on a clean clone of commit b02ada3 on 2026-12-22, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+The figures below come from `.ci/run` on a clean clone of commit 3f72448 on 2026-12-22, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The reference core (`refcore`) is simulated from its Magic extraction (capacitance only) in every bench, and every other block from its schematic with junction areas and estimated wire loads. Note that the tool labels every figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| `count_ratio`, N(4 uA)/N(2 uA) | 1.94 to 2.06 | 2.013 (159/79) | 2.000 (142/71) | 2.000 (180/90) | `loop_count` |
-| `count_4u_typical` | 156 to 164 | 159 | | | `loop_count` |
-| `pin_deviation`, mV | +-15 | -0.36 | 0.18 | -0.38 | `loop_pin` |
-| `pin_deviation_mismatch`, mV, 10 samples | +-15 | -3.16 to 2.61 | | | `loop_pin` |
-| `buffer_phase_margin`, deg | 55 min | 63.0 | 60.3 | 58.7 | `buffer_ac` |
+| `count_ratio`, N(4 uA)/N(2 uA) | 1.94 to 2.06 | 2.000 (158/79) | 2.014 (141/70) | 2.011 (179/89) | `loop_count` |
+| `count_4u_typical` | 156 to 164 | 158 | | | `loop_count` |
+| `pin_deviation`, mV | +-15 | -0.22 | 0.36 | -0.23 | `loop_pin` |
+| `pin_deviation_mismatch`, mV, 10 samples | +-15 | -3.37 to 3.48 | | | `loop_pin` |
+| `buffer_phase_margin`, deg | 55 min | 75.0 | 73.2 | 71.3 | `buffer_ac` |
 | `v2i_phase_margin`, deg | 60 min | 94.5 | 99.3 | 91.2 | `v2i_ac` |
 | `v2i_startup`, us, -40 C / 85 C | 5 max | 1.40 / 1.52 | 1.46 / 1.71 | 1.24 / 1.32 | `v2i_start` |
 | `wake_to_valid`, us | 20 max | 14.50 | 14.50 | 14.50 | `wake` |
-| `powerdown_current`, uA | 1 max | | | 0.626 | `powerdown` |
-| `active_current`, uA | 500 max | 349 | | | `loop_pin` |
+| `powerdown_current`, uA | 1 max | | | 0.344 | `powerdown` |
+| `active_current`, uA | 500 max | 432 | | | `loop_pin` |
 | `model_agreement`, `inl`, `inl_stretch` | | not built | | | model |
 | `logic_bench`, `logic_reset`, flow rows | | not built | | | controller |
 
-The counts in 256 cycles follow Qref, which moves with the MIM corner (1601 fC at tt, 1806 fC at ss_cold, 1416 fC at ff_hot in `qref_slope`). The two-point trim removes this.
+The counts in 256 cycles follow Qref, which moves with the MIM corner (1620 fC at tt, 1818 fC at ss_cold, 1432 fC at ff_hot in `qref_slope` on the extracted core). The two-point trim removes this. The 34.5 fF that Magic finds between metal 4 and metal 3 of Cref adds about 14 fC of this at tt (see `doc/failures.rst`).
+
+`signoff/refcore.toml` judges the drawn core alone in the same run, and ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, 9633 um2, and the planted layout fault caught by LVS.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| `core_phase_margin`, deg, both phases, 10 to 40 pF | 55 min (60 designed) | 75.0 | 73.2 | 71.3 | `core_ac` |
 
 The project's own rows come from the design review (`doc/design_review.rst`):
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| `buffer_dc_gain`, phase 1, dB | 60 min | 77.0 | 77.4 | 73.6 | `buffer_ac` |
-| `buffer_restore`, uV | 100 max | 43.6 | 44.7 | 88.9 | `buffer_op` |
-| `buffer_restore_mismatch`, uV, 10 samples | 100 max | 2.5 to 106.0, missed | | | `buffer_op` |
-| `qref_slope`, fC | 4 max | 3.27 | 2.01 | 3.47 | `qref_slope` |
-| `rz_charge`, fC | 2 max | 0.0008 | 0.0039 | 0.0015 | `rz_charge` |
-| `steer_return`, fC | 0.1 max | 0.0060 | 0.0116 | 0.0032 | `steer_charge` |
-| `comparator_resolve`, ns | 10 max | 0.57 | 1.18 | 0.41 | `cmp_delay` |
-| `steer_return_mismatch`, fC, 10 samples | 0.1 max | 0.0058 to 0.0062 | | | `steer_charge` |
-| `integrator_gm`, uS | 14 to 26 | 19.76 | 20.17 | 19.69 | `integ_gm` |
-| `vrefhi_load`, nA | +-40 | 11.8 | 9.6 | 14.8 | `loop_pin` |
-| `vreflo_load`, nA | +-40 | -11.8 | -9.6 | -14.8 | `loop_pin` |
+| `buffer_dc_gain`, phase 1, dB | 60 min | 86.2 | 87.1 | 83.7 | `buffer_ac` |
+| `buffer_restore`, uV | 100 max | 12.9 | 0.5 | 85.1 | `buffer_op` |
+| `buffer_restore_mismatch`, uV, 10 samples | 100 max | 9.2 to 93.0 | | | `buffer_op` |
+| `qref_slope`, fC | 4 max | 3.23 | 3.57 | 3.00 | `qref_slope` |
+| `rz_charge`, fC | 2 max | 0.0049 | 0.0020 | 0.0073 | `rz_charge` |
+| `steer_return`, fC | 0.1 max | 0.0060 | 0.0117 | 0.0032 | `steer_charge` |
+| `comparator_resolve`, ns | 10 max | 0.66 | 1.93 | 0.45 | `cmp_delay` |
+| `steer_return_mismatch`, fC, 10 samples | 0.1 max | 0.0057 to 0.0062 | | | `steer_charge` |
+| `integrator_gm`, uS | 14 to 26 | 19.76 | 20.17 | 19.68 | `integ_gm` |
+| `vrefhi_load`, nA | +-40 | 10.6 | 9.1 | 12.7 | `loop_pin` |
+| `vreflo_load`, nA | +-40 | -10.5 | -9.2 | -12.8 | `loop_pin` |
+| `decision_errors` | 0 max | 0 of 254 | 0 of 249 | 0 of 254 | `loop_pin` |
 
-Supply current while converting 5 uA at tt is 349 uA. A top-level run of one converter (`loop_pin`, 80 us, that is the wake and one 256-cycle window) took 151 s of CPU time on one core at tt, within the 5-minute budget, timed around `signoff sim signoff/insigma.toml loop_pin --corner tt --samples 0`. `loop_count` runs two converters in one process and took 349 s in the same way. The whole `.ci/run` took 16 minutes on 8 cores (92 CPU minutes).
+`decision_errors` counts the decisions whose sign disagrees with `vint - vrefhi` at the latching edge where that difference exceeds 1 mV. The top-level decks run at ngspice's default `reltol` (1e-3) with a 10 ns step limit. The block benches were also run outside CI at five crossings of process, supply, temperature and passives (`doc/crossings.rst`). Every row is met there except `qref_slope` at ff, 1.98 V, 85 C with high R and C (5.27 fC), which stands in `signoff/pending`.
+
+In power-down at ff_hot, `powerdown` prints 338 nA into `vdd`, 0.7 nA into `vdig`, 0.2 nA from `vdump`, 1.3 nA from `vret`, 2.6 nA from each of `vrefhi` and `vreflo` and 4.5 nA into the pin. Split by block (on a copy of the blocks held in power-down), `refcore` takes 306 nA, which is the off current of its wide output stage, `v2i` 19 nA, `cmp` 7 nA and the others under 1 nA each.
+
+Supply current while converting 5 uA at tt is 432 uA. A top-level run of one converter (`loop_pin`, 80 us, that is the wake and one 256-cycle window) took 248 s of CPU time on one core at tt with the extracted core, timed around `signoff sim signoff/insigma.toml loop_pin --corner tt --samples 0` on an otherwise idle machine. The whole `.ci/run` took 27.7 minutes on 8 cores (149 CPU minutes). Measured from each run's deck and log times in that run, `wake` (two converters, 112 us) took 52.5 minutes over its 3 runs (18.4 at most), `loop_pin` 51.4 minutes over its 13 runs and `loop_count` (two converters, 80 us) 33.9 minutes over 3 runs, which is 138 of the 149 minutes. Every other bench took under 3 minutes in all. Since that run, `signoff/insigma.toml` lists `wake` first, so that the longest runs start first. The CI time with that order has not been measured.
 
 ## Building and testing
 
@@ -108,21 +121,23 @@ The project needs:
 - ngspice 45 with its d_cosim Icarus bridge (`ivlng.so`, `ivlng.vpi`)
 - Icarus Verilog 13
 - the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd)
+- KLayout 0.30's Python module `klayout` (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`), which draws the reference core
 - GNU make
 
 The test command is
 
 ```
+signoff run signoff/refcore.toml
 signoff run signoff/insigma.toml
 ```
 
-which `make test` runs after building the controller. `.ci/run` installs what is missing, builds everything from source, runs that command on each configuration in `signoff/` and prints `signoff/pending`. To run one bench at one corner while working:
+which `make test` runs after building the controller and drawing the core (`make all`, which writes `build/gds/refcore.gds`). `signoff/refcore.toml` judges the drawn core alone (DRC in the kit's KLayout deck and in Magic, LVS, extraction, `core_phase_margin` and the planted layout fault). `.ci/run` installs what is missing, builds everything from source, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. To run one bench at one corner while working:
 
 ```
 make loop_pin CORNER=ss_cold
 ```
 
-The design-review runs are `make review-r2`, `review-r3`, `review-r6` and `review-r8`.
+The design-review runs are `make review-r2`, `review-r3`, `review-r6` and `review-r8`. `make crossings` runs the block benches at five crossings of process, supply, temperature and passives outside CI and writes `doc/crossings_table.rst` (about 10 minutes, see `doc/crossings.rst`). `make layout-png` redraws `doc/refcore_layout.png` from the GDS.
 
 ## Layout of the repository
 
@@ -131,8 +146,12 @@ The design-review runs are `make review-r2`, `review-r3`, `review-r6` and `revie
 | `analog/` | one subcircuit a file: `v2i`, `cbuf_gm`, `refcore`, `integ`, `cmp`, `steer`, and the parents `cbuf` and `afe` |
 | `rtl/` | controller |
 | `benches/` | ngspice decks, the standard-cell and d_cosim wrapper (`chip.spice`), the bench references |
-| `signoff/` | sign-off configuration, the copy of the locked limits, `pending` |
+| `layout/` | the drawn core, one `klayout.db` script (`refcore.py`), and the script of its picture |
+| `signoff/` | sign-off configurations (`insigma.toml`, `refcore.toml`), the copies of the locked limits, `pending` |
+| `sweeps/` | the corner crossings, run outside CI |
 | `tests/faults/` | planted faults |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, corner crossings, the picture of the drawn core |
 
-The plan names the steering resistor's return `vrefhi`. This design returns it to its own pin, `vret`, so that `vrefhi` carries gate current only (case R9 of the design review). `refcore` also has `sel` and `ib` ports beyond those of the plan, for the buffer's input mux and its own bias.
+Beyond the ports of the architecture, every block has a `bias_en` input, which pulls its bias gates to their off rails in power-down (case R11 of the design review).
+
+![Drawn reference core](doc/refcore_layout.png)
