@@ -1,5 +1,6 @@
 * Charge buffer restore accuracy
 .include analog/cbuf.spice
+.include benches/refs.spice
 
 * Supply the references and bias
 Vdd vdd 0 {vdd}
@@ -10,12 +11,8 @@ Rlo lo_s vreflo 1k
 Vdump dump_s 0 0.35
 Rdump dump_s vdump 100
 
-* Feed the bias as the V2I does, vreflo over a kit resistor, so it tracks the resistor corner
-Vset set 0 0.35
-XRset set sense 0 sky130_fd_pr__res_high_po w=0.35 l=69.5
-Vsense sense 0 0
-Fbg vdd ib_cbuf Vsense 1
-Fbr vdd ib_ref Vsense 1
+* Feed the bias as the V2I does
+Xbias vdd 0 ib_cbuf ib_ref bench_buffer_bias
 
 * Start the pin 80 mV high so that the draw leaves it at the set point
 Vpin pin_s 0 0.43

@@ -1,6 +1,7 @@
 * Charge buffer loop gain on the drawn core in both phases
 * The first stage is not drawn, so its schematic is included here.
 .include analog/cbuf_gm.spice
+.include benches/refs.spice
 
 .param cpin=20p tk=0
 
@@ -13,12 +14,8 @@ Rlo lo_s vreflo 1k
 Vdump dump_s 0 0.35
 Rdump dump_s vdump 100
 
-* Feed the bias as the V2I does, vreflo over a kit resistor, so it tracks the resistor corner
-Vset set 0 0.35
-XRset set sense 0 sky130_fd_pr__res_high_po w=0.35 l=69.5
-Vsense sense 0 0
-Fbg vdd ib_cbuf Vsense 1
-Fbr vdd ib_ref Vsense 1
+* Feed the bias as the V2I does
+Xbias vdd 0 ib_cbuf ib_ref bench_buffer_bias
 
 * Hold one phase, take and ph together
 Vtk tk_s 0 {tk*vdd}

@@ -1,5 +1,6 @@
 * Reference charge against pin slope
 .include analog/cbuf.spice
+.include benches/refs.spice
 
 .param rsens=290k v0=0.43 dump_level=0.35 rdump=100
 
@@ -12,12 +13,8 @@ Rlo lo_s vreflo 1k
 Vdump dump_s 0 {dump_level}
 Rdump dump_s vdump {rdump}
 
-* Feed the bias as the V2I does, vreflo over a kit resistor, so it tracks the resistor corner
-Vset set 0 0.35
-XRset set sense 0 sky130_fd_pr__res_high_po w=0.35 l=69.5
-Vsense sense 0 0
-Fbg vdd ib_cbuf Vsense 1
-Fbr vdd ib_ref Vsense 1
+* Feed the bias as the V2I does
+Xbias vdd 0 ib_cbuf ib_ref bench_buffer_bias
 
 * Feed the sensor current from 1.8 V into the pin
 Vsens sens 0 1.8
