@@ -8,7 +8,7 @@ for none, and the run that covers it, with what that run printed.
 
 Unless a row says otherwise, a figure comes from the whole
 ``signoff run signoff/insigma.toml`` that ``.ci/run`` made on a clean clone of
-commit 3f72448 on 2026-12-22. There the reference core (``refcore``) is
+commit eb7a156 on 2026-12-22 (3f72448 and 1ee528d gave the same figures). There the reference core (``refcore``) is
 simulated from its Magic extraction and every other block from its schematic
 (kit models, junction areas and estimated wire loads).
 
@@ -192,7 +192,7 @@ names another run.
        1.2 MOhm, and the top-level decks keep the default ``reltol``.
      - ``loop_pin`` prints ``decision_errors`` (row ``decision_errors``, at
        most 0): 0 of 254 at tt, 0 of 249 at ss_cold, 0 of 254 at ff_hot, met. The
-       top-level decks then ran in 4 to 18 minutes each (see the README).
+       top-level decks then ran in 3 to 15 minutes each (see the README).
    * - R13
      - major
      - The buffer's phase margin was 58.7 deg at ff_hot on the schematic,

@@ -115,9 +115,10 @@ gives vreflo over a kit resistor, about 3.8 uA with high resistors. With 5 uA
 through the high 60 kOhm of XRP the PMOS cascode gate sat 0.43 V below its
 replica and left the cascode 0.13 V. With 4.0 and 3.5 uA the error was 41 and
 6.5 uV.
-Fix: ``buffer_op``, ``buffer_ac``, ``qref_slope`` and ``core_ac`` copy the
+Fix: ``buffer_op``, ``buffer_ac``, ``qref_slope`` and ``core_ac`` take their
+bias from ``bench_buffer_bias`` (``benches/refs.spice``), which copies the
 current of 0.35 V over a res_high_po resistor into both bias inputs, as
-``steer_charge`` does. The crossing then gives 50.6 uV.
+``steer_charge`` does for its own. The crossing then gives 50.6 uV.
 
 Reference charge unresolved at the default tolerances
 -----------------------------------------------------

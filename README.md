@@ -65,7 +65,7 @@ The 2 pF on `vdump` closes the top plate's charge on chip at every restore and a
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 3f72448 on 2026-12-22, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The reference core (`refcore`) is simulated from its Magic extraction (capacitance only) in every bench, and every other block from its schematic with junction areas and estimated wire loads. Note that the tool labels every figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
+The figures below come from `.ci/run` on a clean clone of commit eb7a156 on 2026-12-22 (clean clones of 3f72448 and 1ee528d gave the same figures), whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The reference core (`refcore`) is simulated from its Magic extraction (capacitance only) in every bench, and every other block from its schematic with junction areas and estimated wire loads. Note that the tool labels every figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -111,7 +111,7 @@ The project's own rows come from the design review (`doc/design_review.rst`):
 
 In power-down at ff_hot, `powerdown` prints 338 nA into `vdd`, 0.7 nA into `vdig`, 0.2 nA from `vdump`, 1.3 nA from `vret`, 2.6 nA from each of `vrefhi` and `vreflo` and 4.5 nA into the pin. Split by block (on a copy of the blocks held in power-down), `refcore` takes 306 nA, which is the off current of its wide output stage, `v2i` 19 nA, `cmp` 7 nA and the others under 1 nA each.
 
-Supply current while converting 5 uA at tt is 432 uA. A top-level run of one converter (`loop_pin`, 80 us, that is the wake and one 256-cycle window) took 248 s of CPU time on one core at tt with the extracted core, timed around `signoff sim signoff/insigma.toml loop_pin --corner tt --samples 0` on an otherwise idle machine. The whole `.ci/run` took 27.7 minutes on 8 cores (149 CPU minutes). Measured from each run's deck and log times in that run, `wake` (two converters, 112 us) took 52.5 minutes over its 3 runs (18.4 at most), `loop_pin` 51.4 minutes over its 13 runs and `loop_count` (two converters, 80 us) 33.9 minutes over 3 runs, which is 138 of the 149 minutes. Every other bench took under 3 minutes in all. Since that run, `signoff/insigma.toml` lists `wake` first, so that the longest runs start first. The CI time with that order has not been measured.
+Supply current while converting 5 uA at tt is 432 uA. A top-level run of one converter (`loop_pin`, 80 us, that is the wake and one 256-cycle window) took 248 s of CPU time on one core at tt with the extracted core, timed around `signoff sim signoff/insigma.toml loop_pin --corner tt --samples 0` on an otherwise idle machine. The whole `.ci/run` of eb7a156 took 22.0 minutes on 8 cores (118 CPU minutes), and those of 3f72448 and 1ee528d, on a machine shared with other runs, 27.7 and 29.4 minutes. Measured from each run's deck and log times in the eb7a156 run, `wake` (two converters, 112 us) took 42.1 minutes over its 3 runs (14.9 at most), `loop_pin` 41.8 minutes over its 13 runs and `loop_count` (two converters, 80 us) 26.5 minutes over 3 runs, which is 110 of the 118 minutes. Every other bench took under 3 minutes in all.
 
 ## Building and testing
 
