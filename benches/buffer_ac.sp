@@ -1,5 +1,6 @@
 * Charge buffer loop gain in both phases
-.include analog/cbuf.spice
+* The first stage is not drawn, so its schematic is included for the drawn core's own sign-off.
+.include analog/cbuf_gm.spice
 .include benches/refs.spice
 
 .param cpin=20p tk=0

@@ -192,8 +192,8 @@ Charge buffer first stage listed without a layout
 -------------------------------------------------
 Seen: listing ``cbuf_gm`` with ``layout = ""`` in ``signoff/refcore.toml``
 made the ``core_phase_margin`` row fail as not drawn.
-Fix: ``benches/core_ac.sp`` includes ``analog/cbuf_gm.spice`` itself, and only
-``refcore`` is listed there.
+Fix: ``benches/buffer_ac.sp``, which the bench ``core_ac`` runs, includes
+``analog/cbuf_gm.spice`` itself, and only ``refcore`` is listed there.
 
 CI stopped before building
 --------------------------

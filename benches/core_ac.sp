@@ -1,77 +1,0 @@
-* Charge buffer loop gain on the drawn core in both phases
-* The first stage is not drawn, so its schematic is included here.
-.include analog/cbuf_gm.spice
-.include benches/refs.spice
-
-.param cpin=20p tk=0
-
-* Supply the references and bias
-Vdd vdd 0 {vdd}
-Vhi hi_s 0 0.75
-Rhi hi_s vrefhi 1k
-Vlo lo_s 0 0.35
-Rlo lo_s vreflo 1k
-Vdump dump_s 0 0.35
-Rdump dump_s vdump 100
-
-* Feed the bias as the V2I does
-Xbias vdd 0 ib_cbuf ib_ref bench_buffer_bias
-
-* Hold one phase, take and ph together
-Vtk tk_s 0 {tk*vdd}
-Rtk tk_s take 200
-Rph tk_s ph 200
-Vrst rst_s 0 0
-Rrst rst_s loop_rst 200
-
-* Hold the pin at the set point at DC only
-Cpin pin 0 {cpin}
-Rpin pin lo_s 1G
-
-* Break the loop at both first-stage inputs
-Xgm vdd 0 vrefhi vreflo top_in bot_in sel o1 ib_cbuf vdd cbuf_gm
-Xcore vdd 0 o1 top bot pin vdump ph take loop_rst sel ib_ref vdd refcore
-Lbot bot bot_in 1T
-Cbot bot_in inj 1T
-Vinj inj 0 dc 0 ac 1
-Ltop top top_in 1T
-Ctop top_in 0 1T
-
-.control
-set num_threads=1
-let pm1 = 999
-let pm2 = 999
-foreach phase 0 1
-  foreach c 10p 20p 40p
-    alterparam tk = $phase
-    alterparam cpin = $c
-    reset
-    echo "running phase $phase with $c on the pin"
-    ac dec 40 1 2G
-    let lg = -(v(bot) - v(top))
-    let lgdb = db(lg)
-    let lgph = 180/pi*cph(lg)
-    meas ac ugf when lgdb=0 fall=1
-    meas ac phu find lgph when lgdb=0 fall=1
-    let pm = 180 + phu
-    echo "phase $phase, $c: pm $&pm deg, ugf $&ugf Hz"
-    if $phase = 0
-      if pm < pm1
-        let pm1 = pm
-      end
-    else
-      if pm < pm2
-        let pm2 = pm
-      end
-    end
-  end
-end
-let pmw = pm1
-if pm2 < pm1
-  let pmw = pm2
-end
-echo "pm_deg = $&pmw"
-echo "pm1_deg = $&pm1"
-echo "pm2_deg = $&pm2"
-.endc
-.end
