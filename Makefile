@@ -11,9 +11,9 @@ BENCHES := loop_count loop_pin wake powerdown buffer_ac buffer_op qref_slope \
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl layout layout-png test clean $(BENCHES) review-r2 review-r3 review-r6 review-r8
+.PHONY: all rtl model layout layout-png test clean $(BENCHES) review-r2 review-r3 review-r6 review-r8
 
-all: rtl layout
+all: rtl model layout
 
 # compile the controller for ngspice's d_cosim
 rtl: $(BUILD)/rtl/insigma_ctrl.vvp $(BUILD)/rtl/insigma_ctrl_pair.vvp
@@ -26,6 +26,13 @@ $(BUILD)/rtl/insigma_ctrl_pair.vvp: rtl/insigma_ctrl.sv benches/insigma_ctrl_pai
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
 
+# compile the chip model with the controller
+model: $(BUILD)/model/insigma_run.vvp
+
+$(BUILD)/model/insigma_run.vvp: rtl/insigma_ctrl.sv model/insigma_model.sv model/insigma_run.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $^
+
 # draw the reference core
 layout:
 	$(PYTHON_EXE) layout/refcore.py
@@ -34,10 +41,13 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py
 
-# run the whole sign-off, drawn core first
-test: all
-	$(SIGNOFF) run signoff/refcore.toml
-	$(SIGNOFF) run $(CONFIG)
+# run the measurement tests and the whole sign-off, drawn core first
+# Both configurations run even when the first fails, so that one run shows every open item.
+test: all test-measurement
+	status=0; \
+	$(SIGNOFF) run signoff/refcore.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 # run one bench at one corner (make loop_pin CORNER=ss_cold)
 $(BENCHES): all
@@ -64,3 +74,23 @@ crossings: all
 	python3 sweeps/crossings.py --signoff "$(SIGNOFF)" --out $(BUILD)/crossings \
 		--benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)" \
 		--table doc/crossings_table.rst
+
+# run the controller through the OpenROAD flow
+.PHONY: flow
+flow:
+	sh flow/logic_flow.sh
+
+# check the measurement scripts against known answers
+.PHONY: test-measurement
+test-measurement:
+	python3 -m unittest discover -s tests -v
+
+# draw the datasheet plots from a sign-off run's bench output (make plots PLOT_RUNS="DIR ...")
+PLOT_RUNS ?= $(BUILD)/signoff/insigma/spec
+PLOT_VENV := $(BUILD)/plots-venv
+
+.PHONY: plots
+plots:
+	test -x $(PLOT_VENV)/bin/python || python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/python -c "import matplotlib" 2>/dev/null || $(PLOT_VENV)/bin/pip install matplotlib
+	$(PLOT_VENV)/bin/python doc/plots.py --corner $(CORNER) $(PLOT_RUNS)

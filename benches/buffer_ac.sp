@@ -39,47 +39,41 @@ Ctop top_in 0 1T
 
 .control
 set num_threads=1
-let pm1 = 999
-let pm2 = 999
+set wr_singlescale
+set wr_vecnames
 let ugf2 = 0
 let a0 = 0
 foreach phase 0 1
+  if $phase = 0
+    set label = 1
+  else
+    set label = 2
+  end
   foreach c 10p 20p 40p
     alterparam tk = $phase
     alterparam cpin = $c
     reset
-    echo "running phase $phase with $c on the pin"
+    echo "running phase $label with $c on the pin"
     ac dec 40 1 2G
     let lg = -(v(bot) - v(top))
     let lgdb = db(lg)
     let lgph = 180/pi*cph(lg)
+    wrdata buffer_loop_ph{$phase}_{$c}.txt lgdb lgph
     meas ac ugf when lgdb=0 fall=1
     meas ac phu find lgph when lgdb=0 fall=1
     meas ac gdc find lgdb at=10
     let pm = 180 + phu
-    echo "phase $phase, $c: pm $&pm deg, ugf $&ugf Hz, dc $&gdc dB"
+    echo "phase $label, $c: pm $&pm deg, ugf $&ugf Hz, dc $&gdc dB"
+    echo "pm{$label}_{$c}_deg = $&pm"
     if $phase = 0
-      if pm < pm1
-        let pm1 = pm
-      end
       let a0 = gdc
     else
-      if pm < pm2
-        let pm2 = pm
-      end
       if $c = 20p
         let ugf2 = ugf/1e6
       end
     end
   end
 end
-let pmw = pm1
-if pm2 < pm1
-  let pmw = pm2
-end
-echo "pm_deg = $&pmw"
-echo "pm1_deg = $&pm1"
-echo "pm2_deg = $&pm2"
 echo "ugf2_mhz = $&ugf2"
 echo "a0_db = $&a0"
 .endc

@@ -44,16 +44,14 @@ meas dc gm_high find gm at=0.6
 meas dc pin_zero when iout=0
 
 * print the figures
+* benches/pick.py reports the larger of the two deviations as gm_lin_pct.
 let gm_us = gm_mid*1e6
-let dev_low = abs(gm_low/gm_mid - 1)*100
-let dev_high = abs(gm_high/gm_mid - 1)*100
-let gm_lin_pct = dev_low
-if dev_high > dev_low
-  let gm_lin_pct = dev_high
-end
+let dev_low_pct = abs(gm_low/gm_mid - 1)*100
+let dev_high_pct = abs(gm_high/gm_mid - 1)*100
 let offset_mv = abs(pin_zero - 0.35)*1000
 echo "gm_us = $&gm_us"
-echo "gm_lin_pct = $&gm_lin_pct"
+echo "dev_low_pct = $&dev_low_pct"
+echo "dev_high_pct = $&dev_high_pct"
 echo "offset_mv = $&offset_mv"
 .endc
 .end

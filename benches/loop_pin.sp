@@ -56,29 +56,15 @@ echo "ihi_na = $&ihi_na"
 echo "ilo_na = $&ilo_na"
 echo "iret_ua = $&iret_ua"
 
-* check each decision against the comparator input at its latching edge
-* A decision counts as wrong only where vint - vrefhi exceeds 1 mV against it.
+* write ph, take and the comparator input for the decision check in benches/pick.py
+* wrdata keeps 9 digits unless numdgt is raised, which also changes print, so it comes last.
+let ph = v(xchip.xmacro.ph)
+let take = v(xchip.xmacro.xafe.take)
 let dv_cmp = v(xchip.xmacro.xafe.vint) - v(vrefhi)
 let dv_pre = v(xchip.xmacro.xafe.xcmp.out2) - v(xchip.xmacro.xafe.xcmp.out1)
-let wrong = 0
-let checked = 0
-let k = 1
-while k <= 256
-  meas tran t_edge when v(xchip.xmacro.ph)=0.9 rise=$&k td=14u
-  meas tran dv_edge find dv_cmp at=$&t_edge
-  meas tran pre_edge find dv_pre at=$&t_edge
-  let t_late = t_edge + 100n
-  meas tran take_late find v(xchip.xmacro.xafe.take) at=$&t_late
-  if abs(dv_edge) > 1m
-    let checked = checked + 1
-    if (dv_edge > 0) ne (take_late > 0.9)
-      let wrong = wrong + 1
-      echo "decision at $&t_edge s disagrees with vint - vrefhi = $&dv_edge V, preamp $&pre_edge V"
-    end
-  end
-  let k = k + 1
-end
-echo "decisions_checked = $&checked"
-echo "decision_errors = $&wrong"
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata decisions.txt ph take dv_cmp dv_pre
 .endc
 .end

@@ -43,6 +43,7 @@ tran 0.2n 1.75u
 let half = v(vdd)[0]/2
 
 * charge leaving the pin in each period, from rising ph edge to the next
+* benches/pick.py reports the largest magnitude in the periods decided 0 (2, 3 and 5) as q_fc.
 let iout = i(vmeas)
 meas tran q1 integ iout from=500n to=750n
 meas tran q2 integ iout from=750n to=1000n
@@ -59,19 +60,6 @@ echo "q2_fc = $&q2_fc"
 echo "q3_fc = $&q3_fc"
 echo "q4_fc = $&q4_fc"
 echo "q5_fc = $&q5_fc"
-
-* the figure: the largest charge in a period decided 0
-let qa = abs(q2_fc)
-let qb = abs(q3_fc)
-let qc = abs(q5_fc)
-let q_fc = qa
-if qb gt q_fc
-  let q_fc = qb
-end
-if qc gt q_fc
-  let q_fc = qc
-end
-echo "q_fc = $&q_fc"
 
 * decisions as forced: take high in periods 1 and 4 only
 meas tran t1 max v(take) from=500n to=625n

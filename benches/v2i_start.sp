@@ -33,6 +33,11 @@ save i(vmeter_wake) i(vmeter_ramp) i(vdd)
 echo "v2i_start: transient to 20 us"
 tran 2n 20u 0 5n
 
+* write both bias currents for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata v2i_start_current.txt i(vmeter_wake) i(vmeter_ramp)
+
 * take the final current and the power-down supply current before enable
 meas tran final_wake avg i(vmeter_wake) from=17u to=20u
 meas tran final_ramp avg i(vmeter_ramp) from=17u to=20u
@@ -45,10 +50,6 @@ meas tran settle_wake when error_wake=0.01 cross=last
 meas tran settle_ramp when error_ramp=0.01 cross=last
 let t_enable_us = (settle_wake - 1u)*1e6
 let t_ramp_us = (settle_ramp - 1u)*1e6
-let t_start_us = t_enable_us
-if t_ramp_us > t_enable_us
-  let t_start_us = t_ramp_us
-end
 
 * print the figures
 let iref_ua = final_wake*1e6
@@ -57,6 +58,5 @@ echo "iref_ua = $&iref_ua"
 echo "idd_off_na = $&idd_off_na"
 echo "t_enable_us = $&t_enable_us"
 echo "t_ramp_us = $&t_ramp_us"
-echo "t_start_us = $&t_start_us"
 .endc
 .end

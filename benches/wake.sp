@@ -43,10 +43,10 @@ meas tran t_done5 when v(done5)=0.9 rise=1
 meas tran t_done4 when v(done4)=0.9 rise=1
 
 * read six 64-cycle windows
+* A valid window that opened before enable counts as valid at enable.
+* benches/pick.py reports the later valid start and the larger first deviation of the two conversions.
 let t_en = 0.5u
 let t_window = 64*250n
-let worst_valid = 0
-let worst_first = 0
 foreach chip 5 4
   let c = vector(6)
   let k = 0
@@ -74,15 +74,12 @@ foreach chip 5 4
   else
     let t_valid = t_done$chip - t_window + valid*t_window - t_en
   end
-  if t_valid gt worst_valid
-    let worst_valid = t_valid
+  if t_valid lt 0
+    let t_valid = 0
   end
-  if first_dev gt worst_first
-    let worst_first = first_dev
-  end
+  let valid_us = t_valid*1e6
+  echo "t_valid_us_$chip = $&valid_us"
+  echo "first_dn_$chip = $&first_dev"
 end
-let t_valid_us = worst_valid*1e6
-echo "t_valid_us = $&t_valid_us"
-echo "first_dn = $&worst_first"
 .endc
 .end

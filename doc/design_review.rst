@@ -50,7 +50,10 @@ simulated from its Magic extraction and every other block from its schematic
      - ``rz_charge`` (``cmp``, ``cbuf``, ``steer``; decisions 1,0,0,1,0) at
        tt: the largest charge leaving the pin in a period decided 0 is
        0.0049 fC (row ``rz_charge``, at most 2 fC, met); 0.0020 fC at
-       ss_cold and 0.0073 fC at ff_hot.
+       ss_cold and 0.0073 fC at ff_hot. With the buffer and the steering cell
+       wired to ``dec`` instead (a copy of ``analog/afe.spice``),
+       ``model_agree`` at tt counted 157 against 158, because the comparator
+       now resolves in 0.6 ns at 10 mV rather than the 4 to 10 ns assumed.
    * - R3
      - major
      - The top plate returned Qref into the integrator's reference, so its
@@ -98,10 +101,17 @@ simulated from its Magic extraction and every other block from its schematic
      - major
      - A model with a scalar Qref hides the loop-state, injection and sharing
        terms of the INL.
-     - The model must carry Qref against the pin voltage at S_pin opening and
-       after an incomplete restore, and average 16 windows for the trim.
-     - Open. The model and ``model_inl`` are not built; the row ``inl`` and
-       its planted fault are in ``signoff/pending``.
+     - The model (``model/insigma_model.sv``) takes Qref as a function of the
+       pin slope and the pin voltage at S_pin opening, of the ``vdump`` level
+       and source impedance, and of a draw in the period before, all from
+       ``model/decks/qref.sp`` at the corner. The trim averages 16 windows.
+     - ``model_inl`` at tt (``signoff sim``, working tree of 2026-12-22):
+       qref_pin_fc_per_mv = 0.048, INL 0.154 / 0.102 / 0.066 %FS at 10, 20
+       and 40 pF. With 300 fF added from the top plate to ground (a copy of
+       ``analog/cbuf.spice``) the same run gave 0.350 fC/mV and 0.403 /
+       0.227 / 0.118 %FS, so the model carries the sharing term. The
+       planted fault is not a ``[[fault]]`` entry, because the ``inl`` row
+       already misses without it (R10).
    * - R8
      - major
      - A switched sink with a separately matched source leaves its mismatch
@@ -147,12 +157,26 @@ Two further cases came from reading the plan against the specification.
      - The buffer-lag term of the INL budget holds at 20 pF. At 10 pF the pin
        ramps twice as fast and the term doubles to about 0.12%, for a total
        near 0.2% against 0.15%.
-     - The model will take Qref at each pin slope from ``qref_slope`` and
-       judge INL at 10, 20 and 40 pF, the worst of the three. If 10 pF
-       misses, the phase-2 bandwidth is raised to about 80 MHz or the lag is
-       cancelled.
-     - Not built yet, listed in ``signoff/pending`` under ``inl``.
-       ``buffer_ac`` gives 74 MHz at tt and 20 pF, 62 MHz at ff_hot.
+     - The model takes Qref at pin slopes of 0, 5 uA into 20 pF and 5 uA into
+       10 pF and judges INL at 10, 20 and 40 pF, the worst of the three.
+       Three attempts to cut the lag are recorded, none kept: tails of pairs
+       A and B at 1.5 times (charge difference at the 10 pF slope 6.54 to
+       5.19 fC, ``buffer_restore`` 121.9 uV at ff_hot), at 1.25 times
+       (104.3 uV at ff_hot, 100.4 uV on mismatch sample 6), and XCC of
+       11.5 um for 0.27 pF (5.56 fC, phase margin 60.6 deg at ff_hot, model
+       INL at tt 0.152 %FS). A smaller XCC took the phase margin below 55
+       deg, and a longer XRZ made it worse. These runs are the slope points
+       of ``model/decks/qref.sp`` at tt and the ``buffer_ac`` deck at the
+       three corners, run on copies of the corner netlists with the sizes
+       edited, and ``buffer_op`` through ``signoff sim`` with
+       ``analog/cbuf_gm.spice`` edited. Cancelling the lag with a
+       feed-forward capacitor from the top plate into the first stage's
+       mirror was worked through on paper only: it loads the mirror node
+       with a pole near 20 MHz and adds positive feedback in phase 1.
+     - ``model_inl``: see the README's results. The row ``inl`` stands in
+       ``signoff/pending`` with its best figure, out of reach after these
+       attempts. The model agrees with the transistor loop at 4.0 uA within
+       the ``model_agreement`` row.
 
 Review of the first cut
 -----------------------

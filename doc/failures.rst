@@ -204,3 +204,70 @@ folder does not exist, so ``ls`` failed, and ``pipefail`` failed the pipe even
 though the library was found.
 Fix: each folder is tested with ``[ -e ]``, including the one beside the
 ``ngspice`` on the path.
+
+Model decks: pin wire load inside the charge meter
+--------------------------------------------------
+Seen: the first ``model/decks/qref.sp`` gave 10.4 fC between the pin ramping
+as at 5 uA and as at 10 nA, against 3.1 fC in ``qref_slope``, and the model's
+INL came to 0.42 %FS at 10 pF.
+Cause: the 150 fF pin wire estimate sat on the macro side of the current meter,
+so its own charge change over the draw (the pin steps down by the draw and
+ramps back by a slope-dependent amount) was counted as drawn.
+Fix: the wire load sits on the sensor side, as part of the pin capacitance.
+
+Model slow in Icarus
+--------------------
+Seen: the model took about 100 us of CPU a clock cycle, which put a 1 ms
+window at 0.4 s and ``model_inl`` at several minutes a corner.
+Cause: ``automatic`` tasks and functions with real locals allocate a frame on
+every call in Icarus, and the model advanced its state three times a period.
+Fix: static tasks, one closed-form step a period at the rising phase edge,
+and the draw and the sink folded into equivalent steps there (40 us a cycle).
+
+Model pin not held through the wake hold
+----------------------------------------
+Seen: in the first model the pin started the loop away from ``vdump`` after a
+long wake hold at high current.
+Cause: the state was advanced at the falling edge of ``loop_rst`` in the mode
+that the inputs already had, so the hold interval was integrated as free
+running.
+Fix: the model keeps the mode of the interval since its last step and changes
+it only after advancing (``holding`` and ``running``).
+
+Seeded window phases all alike
+------------------------------
+Seen: the eight seeded windows of each current gave the same count.
+Cause: the first value of ``$random`` from the seeds 1 to 8 lies within a few
+parts in a million of full range, so every pin shift was a few microvolts.
+Fix: ``model/insigma_run.sv`` discards the first eight values of each seed.
+
+Controller outputs decoded from two state bits
+----------------------------------------------
+Seen: the flow's netlist drove ``bias_en`` and ``loop_rst`` from gates on the
+two state bits.
+Cause: HOLD to SETTLE changes both bits, so ``bias_en`` could glitch low for a
+gate delay, and CONVERT to OFF could glitch ``loop_rst`` high.
+Fix: both come from flip-flops loaded from the next state
+(``rtl/insigma_ctrl.sv``), with the same timing as before.
+
+Model decision held through power-down
+--------------------------------------
+Seen: ``logic_bench`` saw the model's ``dec`` rise 5 ns after ``bias_en`` fell
+and stay high through power-down.
+Cause: the decision of the last phase edge was assigned with a delay that
+landed after power-down had cleared it.
+Fix: the model waits the comparator delay and sets ``dec`` only while the loop
+runs.
+
+Charge buffer tails raised for the phase-2 lag
+----------------------------------------------
+Seen: ``model_inl`` missed 0.15 %FS at 10 pF (0.154 at tt, 0.159 at ff_hot).
+1.5 times the tail current of pairs A and B cut the charge difference between
+the pin ramping as at 5 uA into 10 pF and as at 10 nA from 6.54 to 5.19 fC,
+but ``buffer_restore`` rose to 121.9 uV at ff_hot and 116.1 uV on mismatch
+sample 6 (limit 100). 1.25 times gave 104.3 uV at ff_hot and 100.4 uV on
+sample 6.
+Cause: more current in the folded branch lowers the first stage's output
+resistance, and the static step error at ff_hot grows with it.
+Fix: none. The tails stay at 27 uA, and ``inl`` stands in ``signoff/pending``
+(see R10 of the design review).

@@ -25,9 +25,10 @@ module insigma_ctrl #(
     CONVERT
   } state_t;
 
-  state_t state;
+  state_t state, state_next;
   logic [1:0] en_sync;
-  logic [5:0] wake_timer;
+  logic enabled;
+  logic [5:0] wake_timer, timer_next;
   logic [15:0] cycle;
   logic [15:0] tally;
   logic phase_enable;
@@ -37,34 +38,50 @@ module insigma_ctrl #(
     if (!rst_n) en_sync <= '0;
     else en_sync <= {en_sync[0], en};
 
+  assign enabled = en_sync[1];
+
   // Wake sequence
+  always_comb begin
+    state_next = state;
+    timer_next = wake_timer;
+    if (!enabled) begin
+      state_next = OFF;
+      timer_next = '0;
+    end else begin
+      case (state)
+        OFF: begin
+          state_next = HOLD;
+          timer_next = 6'(HOLD_CYCLES - 1);
+        end
+        HOLD:
+          if (wake_timer == 0) begin
+            state_next = SETTLE;
+            timer_next = 6'(RELEASE_CYCLES - 1);
+          end else timer_next = wake_timer - 1'b1;
+        SETTLE:
+          if (wake_timer == 0) state_next = CONVERT;
+          else timer_next = wake_timer - 1'b1;
+        default: ;
+      endcase
+    end
+  end
+
+  // Register the analog controls
+  // bias_en and loop_rst come from flip-flops, because a decode of two state bits that change
+  // together can glitch (HOLD to SETTLE passes OFF, CONVERT to OFF passes HOLD).
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= OFF;
       wake_timer <= '0;
-    end else if (!en_sync[1]) begin
-      state <= OFF;
-      wake_timer <= '0;
+      bias_en <= 1'b0;
+      loop_rst <= 1'b0;
     end else begin
-      case (state)
-        OFF: begin
-          state <= HOLD;
-          wake_timer <= 6'(HOLD_CYCLES - 1);
-        end
-        HOLD:
-          if (wake_timer == 0) begin
-            state <= SETTLE;
-            wake_timer <= 6'(RELEASE_CYCLES - 1);
-          end else wake_timer <= wake_timer - 1'b1;
-        SETTLE:
-          if (wake_timer == 0) state <= CONVERT;
-          else wake_timer <= wake_timer - 1'b1;
-        default: ;
-      endcase
+      state <= state_next;
+      wake_timer <= timer_next;
+      bias_en <= (state_next != OFF);
+      loop_rst <= (state_next == HOLD);
     end
 
-  assign bias_en  = (state != OFF);
-  assign loop_rst = (state == HOLD);
   assign phase_enable = (state == SETTLE) || (state == CONVERT);
 
   // Count decisions over each window
@@ -114,6 +131,15 @@ module insigma_clock_gate (
     output logic gated
 );
 
+`ifdef SYNTHESIS
+  // Synthesis would fold rst_n into the latch enable and leave a bare AND on the clock, so the kit's clock
+  // gate stands in. It has no reset: a reset while clk is high ends ph at the falling edge rather than at once.
+  sky130_fd_sc_hd__dlclkp_1 gate (
+      .CLK (clk),
+      .GATE(enable),
+      .GCLK(gated)
+  );
+`else
   logic enable_latched;
 
   // Latch enable while the clock is low
@@ -122,5 +148,6 @@ module insigma_clock_gate (
     else if (!clk) enable_latched <= enable;
 
   assign gated = clk & enable_latched;
+`endif
 
 endmodule

@@ -18,7 +18,7 @@ SIGNOFF_BUILD = Path("build/signoff")
 WATCHED = ("analog", "benches", "signoff", CONFIG)
 
 ROW_LINE = re.compile(
-    r"^row (?P<name>\S+), (?P<verdict>met|missed) on the \w+: "
+    r"^row (?P<name>\S+), (?P<verdict>met|missed)(?: on the \w+)?: "
     r"(?P<value>\S+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<where>.*)$")
 
 
@@ -197,7 +197,8 @@ def write_table(path, config, benches, corners, results, problems, seconds, star
     ]
     lines += [f"     - {name}" for name in corners]
     for bench in benches:
-        for spec in expected_rows(config, bench, corners[0]):
+        names = {spec["name"] for corner in corners for spec in expected_rows(config, bench, corner)}
+        for spec in [spec for spec in config["spec"] if spec["name"] in names]:
             lines.append(f"   * - ``{spec['name']}``")
             lines.append(f"     - ``{spec['figure']}``")
             lines.append(f"     - {limit_text(spec)}")

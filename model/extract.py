@@ -1,0 +1,307 @@
+# Model parameters from block simulations
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model" / "decks"
+
+# Pin capacitance of the block decks: 20 pF off chip and the 150 fF wire estimate
+CPIN_DECK = 20.15e-12
+VSENSOR = 1.8
+VREFLO = 0.35
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIELD = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+)")
+
+
+class ExtractionError(Exception):
+    pass
+
+
+def spice_number(text):
+    """Read a SPICE number with an optional scale suffix."""
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnumkgt]?)", text.strip().lower())
+    if not match:
+        raise ExtractionError(f"not a number: {text!r}")
+    scale = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def compose(deck_path, header, netlist):
+    """Put the corner's header and netlist in front of a deck, inline its bench files
+    and resolve $ROOT, which ngspice does not expand inside an included file."""
+    lines = pathlib.Path(deck_path).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        parts = line.split()
+        if len(parts) == 2 and parts[0].lower() == ".include" and parts[1].startswith("benches/"):
+            body.append((ROOT / parts[1]).read_text())
+        else:
+            body.append(line)
+    text = "\n".join(body).replace("$ROOT", str(ROOT))
+    return f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n{text}\n"
+
+
+def run_deck(name, workdir, header, netlist, deck_path=None):
+    """Run one deck in workdir and return its log; fail on any simulator error."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    deck = workdir / f"{name}.sp"
+    deck.write_text(compose(deck_path or DECKS / f"{name}.sp", header, netlist))
+    print(f"extract: running {name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = result.stdout
+    (workdir / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise ExtractionError(f"{name}: ngspice exited with {result.returncode}")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "measure failed" in lowered \
+                or "timestep too small" in lowered:
+            raise ExtractionError(f"{name}: {line.strip()}")
+    return log
+
+
+def figures(log):
+    values = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ExtractionError(f"garbled figure: {line.strip()}") from None
+    return values
+
+
+def need(values, key, deck):
+    if key not in values or not math.isfinite(values[key]):
+        raise ExtractionError(f"{deck}: no figure {key}")
+    return values[key]
+
+
+def fields(line, keys):
+    found = dict(FIELD.findall(line))
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise ExtractionError(f"line without {', '.join(missing)}: {line.strip()}")
+    return {key: spice_number(found[key]) for key in keys}
+
+
+def qref_from_log(log):
+    """Fit the charge per decision to slope, pin level, dump level and a repeated draw."""
+    points = [fields(line, ["rsens", "dump", "rdump", "q_fc", "v_open"])
+              for line in log.splitlines() if line.startswith("point ")]
+    repeats = [fields(line, ["q1_fc", "v1", "q2_fc", "v2"])
+               for line in log.splitlines() if line.startswith("repeat ")]
+    if len(points) != 7 or len(repeats) != 1:
+        raise ExtractionError(f"qref: {len(points)} points and {len(repeats)} repeats, expected 7 and 1")
+    return fit_qref(points, repeats[0])
+
+
+def slope_of(rsens, v_open):
+    return (VSENSOR - v_open) / (rsens * CPIN_DECK)
+
+
+def fit_qref(points, repeat):
+    """Points are the seven draws of the qref deck in order, charges in fC."""
+    low, mid, high, below, above, dump, rdump = points
+    for point in (low, mid, high, below, above, dump, rdump):
+        point["q"] = point["q_fc"] * 1e-15
+
+    # pin level, at the low slope
+    if abs(above["v_open"] - below["v_open"]) < 0.05:
+        raise ExtractionError("qref: the pin-level points lie too close together")
+    qref_pin = (above["q"] - below["q"]) / (above["v_open"] - below["v_open"])
+
+    # slope, quadratic through the three calibrated points (5 uA into 20 pF and into 10 pF)
+    slopes = [slope_of(p["rsens"], p["v_open"]) for p in (low, mid, high)]
+    charges = [p["q"] - qref_pin * (p["v_open"] - VREFLO) for p in (low, mid, high)]
+    if not slopes[0] < slopes[1] < slopes[2]:
+        raise ExtractionError("qref: the slopes are not in rising order")
+    q0, q1, q2 = quadratic_through(slopes, charges)
+
+    # dump level and source impedance
+    if abs(dump["dump"] - low["dump"]) < 0.01 or abs(rdump["rdump"] - low["rdump"]) < 100.0:
+        raise ExtractionError("qref: the dump-level or dump-impedance point does not move its setting")
+    qref_dump = (dump["q"] - low["q"]) / (dump["dump"] - low["dump"])
+    qref_rdump = (rdump["q"] - low["q"]) / (rdump["rdump"] - low["rdump"])
+
+    # second of two draws, less what the fit gives for its pin state
+    def charge(v_open, rsens):
+        s = slope_of(rsens, v_open)
+        return q0 + q1 * s + q2 * s * s + qref_pin * (v_open - VREFLO)
+    qref_repeat = repeat["q2_fc"] * 1e-15 - charge(repeat["v2"], mid["rsens"])
+
+    return {
+        "qref0": q0,
+        "qref_slope1": q1,
+        "qref_slope2": q2,
+        "qref_pin": qref_pin,
+        "qref_dump": qref_dump,
+        "qref_rdump": qref_rdump,
+        "qref_repeat": qref_repeat,
+        "slope_full_scale": slopes[1],
+    }
+
+
+def quadratic_through(xs, ys):
+    """Coefficients a, b, c of y = a + b x + c x^2 through three points."""
+    (x0, x1, x2), (y0, y1, y2) = xs, ys
+    d01 = (y1 - y0) / (x1 - x0)
+    d12 = (y2 - y1) / (x2 - x1)
+    c = (d12 - d01) / (x2 - x0)
+    b = d01 - c * (x0 + x1)
+    a = y0 - b * x0 - c * x0 * x0
+    return a, b, c
+
+
+def read_sweep(path):
+    rows = []
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        try:
+            row = (float(parts[0]), float(parts[1]))
+        except (IndexError, ValueError):
+            raise ExtractionError(f"{path}: line {number} is not two numbers") from None
+        if not all(math.isfinite(value) for value in row):
+            raise ExtractionError(f"{path}: line {number} is not finite")
+        rows.append(row)
+    if len(rows) < 10:
+        raise ExtractionError(f"{path}: {len(rows)} points")
+    return rows
+
+
+def fit_gm(rows, span=0.3):
+    """Offset and odd cubic Gm, i = gm1 x + gm3 x^3, about the zero crossing."""
+    if not all(math.isfinite(v) and math.isfinite(i) for v, i in rows):
+        raise ExtractionError("integ: the sweep holds a value that is not finite")
+    crossing = None
+    for (v0, i0), (v1, i1) in zip(rows, rows[1:]):
+        if i0 <= 0.0 < i1 or i0 >= 0.0 > i1:
+            crossing = v0 + (v1 - v0) * (0.0 - i0) / (i1 - i0)
+            break
+    if crossing is None:
+        raise ExtractionError("integ: the output current never crosses zero")
+    xs = [(v - crossing, i) for v, i in rows if abs(v - crossing) <= span]
+    if len(xs) < 5:
+        raise ExtractionError("integ: too few points around the crossing")
+    s2 = sum(x ** 2 for x, _ in xs)
+    s4 = sum(x ** 4 for x, _ in xs)
+    s6 = sum(x ** 6 for x, _ in xs)
+    t1 = sum(x * i for x, i in xs)
+    t3 = sum(x ** 3 * i for x, i in xs)
+    det = s2 * s6 - s4 * s4
+    if det <= 0.0:
+        raise ExtractionError("integ: the fit is singular")
+    gm1 = (t1 * s6 - t3 * s4) / det
+    gm3 = (s2 * t3 - s4 * t1) / det
+    if gm1 <= 0.0:
+        raise ExtractionError(f"integ: Gm of {gm1:.3g} S has the wrong sign")
+    return {"gm1": gm1, "gm3": gm3, "integ_offset": crossing - VREFLO}
+
+
+def extract(workdir, header, netlist):
+    """Simulate the blocks at the corner and return the model's parameters."""
+    workdir = pathlib.Path(workdir)
+    params = {}
+
+    log = run_deck("qref", workdir, header, netlist)
+    params.update(qref_from_log(log))
+
+    log = run_deck("integ", workdir, header, netlist)
+    params.update(fit_gm(read_sweep(workdir / "gm_sweep.txt")))
+    params["cint"] = need(figures(log), "cint_pf", "integ") * 1e-12
+
+    log = run_deck("steer", workdir, header, netlist)
+    values = figures(log)
+    params["rreturn"] = need(values, "rreturn_kohm", "steer") * 1e3
+    params["ccouple"] = need(values, "ccouple_pf", "steer") * 1e-12
+    params["qsteer"] = need(values, "qsteer_fc", "steer") * 1e-15
+
+    log = run_deck("cmp", workdir, header, netlist)
+    values = figures(log)
+    if need(values, "wrong_take", "cmp") != 0:
+        raise ExtractionError("cmp: take rose for an input below the threshold")
+    params["tcmp"] = need(values, "tcmp_ns", "cmp") * 1e-9
+
+    check(params)
+    return params
+
+
+def check(params):
+    """Refuse parameters outside what the loop can be."""
+    bounds = {
+        "qref0": (1.0e-12, 2.5e-12),
+        "gm1": (5e-6, 60e-6),
+        "cint": (4e-12, 16e-12),
+        "ccouple": (4e-12, 16e-12),
+        "rreturn": (50e3, 400e3),
+        "qsteer": (0.1e-12, 1.0e-12),
+        "tcmp": (0.2e-9, 20e-9),
+    }
+    for key, (low, high) in bounds.items():
+        if not low <= params[key] <= high:
+            raise ExtractionError(f"{key} = {params[key]:.4g} lies outside {low:.3g} to {high:.3g}")
+
+
+def write_parameters(params, path):
+    keys = ["qref0", "qref_slope1", "qref_slope2", "qref_pin", "qref_dump", "qref_rdump", "qref_repeat",
+            "gm1", "gm3", "integ_offset", "cint", "ccouple", "rreturn", "qsteer", "tcmp"]
+    with open(path, "w") as handle:
+        for key in keys:
+            handle.write(f"{key} {params[key]:.9e}\n")
+
+
+def print_figures(params):
+    full_scale = params["slope_full_scale"]
+    slope_fc = (params["qref_slope1"] * full_scale + params["qref_slope2"] * full_scale ** 2) * 1e15
+    print(f"qref0_fc = {params['qref0'] * 1e15:.2f}")
+    print(f"qref_slope_fc = {slope_fc:.3f}")
+    print(f"qref_pin_fc_per_mv = {params['qref_pin'] * 1e12:.4f}")
+    print(f"qref_repeat_fc = {params['qref_repeat'] * 1e15:.3f}")
+    print(f"gm_us = {params['gm1'] * 1e6:.3f}")
+    print(f"integ_offset_mv = {params['integ_offset'] * 1e3:.3f}")
+    print(f"cint_pf = {params['cint'] * 1e12:.3f}")
+    print(f"ccouple_pf = {params['ccouple'] * 1e12:.3f}")
+    print(f"rreturn_kohm = {params['rreturn'] * 1e-3:.2f}")
+    print(f"qsteer_fc = {params['qsteer'] * 1e15:.2f}")
+    print(f"tcmp_ns = {params['tcmp'] * 1e9:.3f}")
+
+
+def corner_environment():
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
+    if missing:
+        raise ExtractionError(f"{', '.join(missing)} not set; run this through signoff")
+    return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def main():
+    try:
+        workdir, header, netlist = corner_environment()
+        params = extract(workdir, header, netlist)
+    except (ExtractionError, OSError) as error:
+        print(f"extract: {error}", file=sys.stderr)
+        return 1
+    write_parameters(params, pathlib.Path(workdir) / "model_params.txt")
+    print_figures(params)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

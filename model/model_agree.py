@@ -1,0 +1,40 @@
+# Model count against the transistor loop at 4.0 uA
+import pathlib
+import sys
+
+import extract
+import loop
+
+# 4.0 uA from 1.8 V with the pin at 0.35 V, 256 cycles, 20 pF and the wire estimate
+RSENS = 362.5e3
+CPIN = 20.15e-12
+WINDOW = 256
+
+
+def main():
+    try:
+        workdir, header, netlist = extract.corner_environment()
+        params = extract.extract(workdir, header, netlist)
+        params_path = pathlib.Path(workdir) / "model_params.txt"
+        extract.write_parameters(params, params_path)
+        extract.print_figures(params)
+
+        # run the transistor loop
+        log = extract.run_deck("loop_4u", workdir, header, netlist)
+        n_transistor = extract.need(extract.figures(log), "n_transistor", "loop_4u")
+
+        # run the model on the same window
+        records = loop.run(params_path, [(CPIN, RSENS, WINDOW, 0)], workdir, "agree")
+        n_model = records[0]["count"]
+    except (extract.ExtractionError, loop.ModelError, OSError) as error:
+        print(f"model_agree: {error}", file=sys.stderr)
+        return 1
+
+    print(f"n_transistor = {n_transistor:.0f}")
+    print(f"n_model = {n_model}")
+    print(f"dn = {n_model - n_transistor:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

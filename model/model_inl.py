@@ -1,0 +1,85 @@
+# Model linearity after a two-point trim
+import pathlib
+import sys
+
+import extract
+import inl
+import loop
+
+PIN_CAPACITANCES = [10e-12, 20e-12, 40e-12]
+WIRE = 0.15e-12
+CURRENTS = inl.log_currents(10e-9, 5e-6, 30)
+PHASES = 8
+TRIM_WINDOWS = 16
+WINDOW = 4000
+
+
+def rsens_for(current):
+    return (extract.VSENSOR - extract.VREFLO) / current
+
+
+def jobs_for(cpin):
+    """Trim windows at both ends first, then every current at each seeded phase."""
+    jobs = []
+    seed = 1
+    for current in (CURRENTS[0], CURRENTS[-1]):
+        for _ in range(TRIM_WINDOWS):
+            jobs.append((cpin + WIRE, rsens_for(current), WINDOW, seed))
+            seed += 1
+    for current in CURRENTS:
+        for _ in range(PHASES):
+            jobs.append((cpin + WIRE, rsens_for(current), WINDOW, seed))
+            seed += 1
+    return jobs
+
+
+def judge(records, cpin, workdir):
+    """INL of one pin capacitance from its run, written out for the datasheet."""
+    trim_low = [r["count"] for r in records[:TRIM_WINDOWS]]
+    trim_high = [r["count"] for r in records[TRIM_WINDOWS:2 * TRIM_WINDOWS]]
+    offset, gain = inl.trim(trim_low, trim_high, CURRENTS[0], CURRENTS[-1])
+    windows = [((extract.VSENSOR - extract.VREFLO) / r["rsens"], r["count"])
+               for r in records[2 * TRIM_WINDOWS:]]
+    rows = inl.inl_table(windows, offset, gain, CURRENTS[-1])
+    with open(pathlib.Path(workdir) / f"inl_{cpin * 1e12:.0f}pf.csv", "w") as handle:
+        handle.write("current_a,count,trimmed_count,error_pct_fs\n")
+        for current, count, expected, error in rows:
+            handle.write(f"{current:.6e},{count},{expected:.4f},{error:.5f}\n")
+    return abs(inl.worst(rows)[3])
+
+
+def main():
+    try:
+        workdir, header, netlist = extract.corner_environment()
+        params = extract.extract(workdir, header, netlist)
+        params_path = pathlib.Path(workdir) / "model_params.txt"
+        extract.write_parameters(params, params_path)
+        extract.print_figures(params)
+
+        results = {}
+        for cpin in PIN_CAPACITANCES:
+            records = loop.run(params_path, jobs_for(cpin), workdir, f"inl_{cpin * 1e12:.0f}pf")
+            results[cpin] = judge(records, cpin, workdir)
+            print(f"model_inl: {cpin * 1e12:.0f} pF gives {results[cpin]:.4f} %FS", flush=True)
+    except (extract.ExtractionError, loop.ModelError, inl.InlError, OSError) as error:
+        print(f"model_inl: {error}", file=sys.stderr)
+        return 1
+
+    # trace the pin at full scale for the datasheet
+    try:
+        for cpin in (PIN_CAPACITANCES[0], PIN_CAPACITANCES[-1]):
+            name = f"pin_{cpin * 1e12:.0f}pf"
+            loop.run(params_path, [(cpin + WIRE, rsens_for(CURRENTS[-1]), 64, 0)], workdir, name,
+                     trace=(1, pathlib.Path(workdir) / f"{name}.txt"))
+    except (loop.ModelError, OSError) as error:
+        print(f"model_inl: {error}", file=sys.stderr)
+        return 1
+
+    for cpin, value in results.items():
+        print(f"inl_{cpin * 1e12:.0f}pf_pct = {value:.4f}")
+    print(f"inl_pct = {max(results.values()):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,219 @@
+# Parameter extraction tests
+import math
+import pathlib
+import sys
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+
+import extract
+
+# Charge model behind cases/qref.log, in coulombs per unit of slope (V/s), pin level, dump level and ohm
+QREF0 = 1.6e-12
+QREF_SLOPE1 = 2.0e-21
+QREF_SLOPE2 = -1.5e-27
+QREF_PIN = -2.0e-13
+QREF_DUMP = -4.0e-12
+QREF_RDUMP = -1.0e-18
+QREF_REPEAT = 0.8e-15
+
+# Integrator behind cases/gm_sweep.txt
+GM1 = 20e-6
+GM3 = -20e-6
+OFFSET = 3e-3
+
+
+def qref_lines():
+    return (CASES / "qref.log").read_text().splitlines()
+
+
+def point_indices(lines):
+    return [index for index, line in enumerate(lines) if line.startswith("point ")]
+
+
+def good_parameters():
+    return {"qref0": 1.6e-12, "gm1": 20e-6, "cint": 8e-12, "ccouple": 8e-12, "rreturn": 200e3,
+            "qsteer": 0.4e-12, "tcmp": 2e-9}
+
+
+class SpiceNumberTest(unittest.TestCase):
+    def test_scale_suffixes(self):
+        cases = {"145Meg": 145e6, "1k": 1e3, "100": 100.0, "2.5u": 2.5e-6, "20p": 20e-12, "1.5f": 1.5e-15,
+                 "3n": 3e-9, "1M": 1e-3, "-3.5e-01": -0.35, " 4.7e+02 ": 470.0, "2G": 2e9}
+        for text, value in cases.items():
+            with self.subTest(text=text):
+                self.assertTrue(math.isclose(extract.spice_number(text), value, rel_tol=1e-12))
+
+    def test_garbled_fails(self):
+        for text in ("", "abc", "1.5x", "nan", "1e", "q_fc"):
+            with self.subTest(text=text), self.assertRaises(extract.ExtractionError):
+                extract.spice_number(text)
+
+    def test_two_points_fail(self):
+        with self.assertRaises(extract.ExtractionError):
+            extract.spice_number("1.2.3")
+
+
+class FiguresTest(unittest.TestCase):
+    LOG = "Circuit: * integ\ncint_pf = 9.87\n  tcmp_ns=1.25e+00 \nNote: cint_pf is 9.87\nwrong_take = 0\n"
+
+    def test_figures_read(self):
+        values = extract.figures(self.LOG)
+        self.assertEqual(values, {"cint_pf": 9.87, "tcmp_ns": 1.25, "wrong_take": 0.0})
+        self.assertEqual(extract.need(values, "cint_pf", "integ"), 9.87)
+
+    def test_missing_or_infinite_figure_fails(self):
+        values = extract.figures(self.LOG + "qsteer_fc = nan\n")
+        for key in ("ccouple_pf", "qsteer_fc"):
+            with self.subTest(key=key), self.assertRaises(extract.ExtractionError):
+                extract.need(values, key, "steer")
+        with self.assertRaises(extract.ExtractionError):
+            extract.need({"rreturn_kohm": math.inf}, "rreturn_kohm", "steer")
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(extract.ExtractionError):
+            extract.need(extract.figures("cint_pf = 9.8.7\n"), "cint_pf", "integ")
+
+
+class FieldsTest(unittest.TestCase):
+    def test_fields_read(self):
+        found = extract.fields("point rsens=145Meg dump=0.35 rdump=1k q_fc=1.6e3", ["rsens", "rdump", "q_fc"])
+        self.assertEqual(found, {"rsens": 145e6, "rdump": 1e3, "q_fc": 1.6e3})
+
+    def test_missing_field_fails(self):
+        with self.assertRaisesRegex(extract.ExtractionError, "v_open"):
+            extract.fields("point rsens=145Meg q_fc= v_open=", ["rsens", "q_fc", "v_open"])
+
+
+class QrefTest(unittest.TestCase):
+    def fit(self, lines):
+        return extract.qref_from_log("\n".join(lines) + "\n")
+
+    def test_known_coefficients(self):
+        params = self.fit(qref_lines())
+        expected = {"qref0": QREF0, "qref_slope1": QREF_SLOPE1, "qref_slope2": QREF_SLOPE2, "qref_pin": QREF_PIN,
+                    "qref_dump": QREF_DUMP, "qref_rdump": QREF_RDUMP, "qref_repeat": QREF_REPEAT,
+                    "slope_full_scale": (1.8 - 0.3497) / (290e3 * 20.15e-12)}
+        for key, value in expected.items():
+            with self.subTest(key=key):
+                self.assertTrue(math.isclose(params[key], value, rel_tol=1e-4), f"{key} = {params[key]:.6g}")
+
+    def test_wrong_point_count_fails(self):
+        lines = qref_lines()
+        last = point_indices(lines)[-1]
+        six = lines[:last] + lines[last + 1:]
+        eight = lines[:last] + [lines[last]] * 2 + lines[last + 1:]
+        no_repeat = [line for line in lines if not line.startswith("repeat ")]
+        for name, variant in (("six", six), ("eight", eight), ("no repeat", no_repeat)):
+            with self.subTest(name), self.assertRaises(extract.ExtractionError):
+                self.fit(variant)
+
+    def test_swapped_slope_points_fail(self):
+        for first, second in ((0, 1), (1, 2), (0, 2)):
+            lines = qref_lines()
+            indices = point_indices(lines)
+            a, b = indices[first], indices[second]
+            lines[a], lines[b] = lines[b], lines[a]
+            with self.subTest(swapped=(first, second)), self.assertRaises(extract.ExtractionError):
+                self.fit(lines)
+
+    def test_swapped_dump_points_fail(self):
+        lines = qref_lines()
+        dump, rdump = point_indices(lines)[5:7]
+        lines[dump], lines[rdump] = lines[rdump], lines[dump]
+        with self.assertRaises(extract.ExtractionError):
+            self.fit(lines)
+
+    def test_negated_charges_fail_the_bounds(self):
+        lines = [line.replace("q_fc=", "q_fc=-").replace("q2_fc=", "q2_fc=-") for line in qref_lines()]
+        params = self.fit(lines)
+        self.assertTrue(math.isclose(params["qref0"], -QREF0, rel_tol=1e-4))
+        with self.assertRaises(extract.ExtractionError):
+            extract.check({**good_parameters(), **params})
+
+    def test_close_pin_points_fail(self):
+        lines = qref_lines()
+        above = point_indices(lines)[4]
+        lines[above] = lines[above].replace("v_open=4.301000e-01", "v_open=3.003000e-01")
+        with self.assertRaisesRegex(extract.ExtractionError, "too close"):
+            self.fit(lines)
+
+    def test_garbled_point_fails(self):
+        for old, new in (("v_open=3.511000e-01", "v_open=-nan"), ("q_fc=1.6004029255e+03", "q_fc=")):
+            lines = [line.replace(old, new) for line in qref_lines()]
+            with self.subTest(new), self.assertRaises(extract.ExtractionError):
+                self.fit(lines)
+
+
+class QuadraticTest(unittest.TestCase):
+    def test_known_parabola_in_any_order(self):
+        points = [(1.0, 0.5 - 2.0 + 3.0), (2.0, 0.5 - 4.0 + 12.0), (4.0, 0.5 - 8.0 + 48.0)]
+        for order in (points, points[::-1], [points[1], points[0], points[2]]):
+            with self.subTest(order=order):
+                a, b, c = extract.quadratic_through([x for x, _ in order], [y for _, y in order])
+                self.assertAlmostEqual(a, 0.5, places=9)
+                self.assertAlmostEqual(b, -2.0, places=9)
+                self.assertAlmostEqual(c, 3.0, places=9)
+
+
+class GmTest(unittest.TestCase):
+    def setUp(self):
+        self.rows = extract.read_sweep(CASES / "gm_sweep.txt")
+
+    def assert_known(self, fit):
+        self.assertTrue(math.isclose(fit["gm1"], GM1, rel_tol=1e-6), fit)
+        self.assertTrue(math.isclose(fit["gm3"], GM3, rel_tol=1e-4), fit)
+        self.assertAlmostEqual(fit["integ_offset"], OFFSET, delta=1e-6)
+
+    def test_sweep_read(self):
+        self.assertEqual(len(self.rows), 61)
+        self.assertEqual(self.rows[0], (0.05, -5.50363746e-06))
+
+    def test_known_fit_in_both_sweep_directions(self):
+        self.assert_known(extract.fit_gm(self.rows))
+        self.assert_known(extract.fit_gm(self.rows[::-1]))
+
+    def test_negated_current_fails(self):
+        with self.assertRaisesRegex(extract.ExtractionError, "wrong sign"):
+            extract.fit_gm([(v, -i) for v, i in self.rows])
+
+    def test_no_crossing_fails(self):
+        with self.assertRaisesRegex(extract.ExtractionError, "never crosses"):
+            extract.fit_gm([(v, i + 10e-6) for v, i in self.rows])
+
+    def test_too_few_points_near_crossing_fail(self):
+        with self.assertRaisesRegex(extract.ExtractionError, "too few"):
+            extract.fit_gm(self.rows, span=0.015)
+
+    def test_short_or_garbled_sweep_fails(self):
+        with self.assertRaisesRegex(extract.ExtractionError, "9 points"):
+            extract.read_sweep(CASES / "gm_sweep_short.txt")
+        with self.assertRaisesRegex(extract.ExtractionError, "line 20"):
+            extract.read_sweep(CASES / "gm_sweep_garbled.txt")
+
+    def test_nan_current_fails(self):
+        rows = list(self.rows)
+        rows[25] = (rows[25][0], math.nan)
+        with self.assertRaises(extract.ExtractionError):
+            extract.fit_gm(rows)
+
+
+class CheckTest(unittest.TestCase):
+    BOUNDS = {"qref0": (1.0e-12, 2.5e-12), "gm1": (5e-6, 60e-6), "cint": (4e-12, 16e-12),
+              "ccouple": (4e-12, 16e-12), "rreturn": (50e3, 400e3), "qsteer": (0.1e-12, 1.0e-12),
+              "tcmp": (0.2e-9, 20e-9)}
+
+    def test_good_parameters_pass(self):
+        extract.check(good_parameters())
+
+    def test_each_bound_both_sides(self):
+        for key, (low, high) in self.BOUNDS.items():
+            for value in (low * 0.9, high * 1.1):
+                with self.subTest(key=key, value=value), self.assertRaisesRegex(extract.ExtractionError, key):
+                    extract.check({**good_parameters(), key: value})
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
