@@ -288,10 +288,11 @@ def plot_count_error(data, out):
     errors = {}
     for cpin, currents in data["inl"].items():
         errors[cpin] = {}
+        full_scale = max(currents) * WINDOW_S / data["qref0"]
         for current, windows in currents.items():
             ideal = current * WINDOW_S / data["qref0"]
-            errors[cpin][current] = [(window[0] - ideal) / ideal * 100.0 for window in windows]
-    plot_windows(axis, errors, "Untrimmed count error (%)")
+            errors[cpin][current] = [(window[0] - ideal) / full_scale * 100.0 for window in windows]
+    plot_windows(axis, errors, "Untrimmed count error (%FS)")
     axis.axhline(0.0, color="0.3", linewidth=0.8)
     axis.legend(fontsize=8)
     save(figure, out, "plot_count_error.png")

@@ -1,4 +1,5 @@
 # Model count against the transistor loop at 4.0 uA
+import concurrent.futures
 import pathlib
 import sys
 
@@ -14,13 +15,15 @@ WINDOW = 256
 def main():
     try:
         workdir, header, netlist = extract.corner_environment()
-        params = extract.extract(workdir, header, netlist)
+
+        # run the transistor loop beside the block runs, which take a third of its time
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            loop_run = pool.submit(extract.run_deck, "loop_4u", workdir, header, netlist)
+            params = extract.extract(workdir, header, netlist)
+            log = loop_run.result()
         params_path = pathlib.Path(workdir) / "model_params.txt"
         extract.write_parameters(params, params_path)
         extract.print_figures(params)
-
-        # run the transistor loop
-        log = extract.run_deck("loop_4u", workdir, header, netlist)
         n_transistor = extract.need(extract.figures(log), "n_transistor", "loop_4u")
 
         # run the model on the same window

@@ -4,7 +4,7 @@ Insigma is a hard macro on SKY130 that converts the current drawn through an off
 
 The inner-loop current steering follows M. Radfar, *Analog and Mixed-Signal Circuit Design for Internet of Things Applications*, PhD dissertation, University of California, Irvine, 2018, sections 2.2.6 and 2.3.5. The charge-returning steering cell, the return-to-zero switch drive and the separate reference pins are this design's own.
 
-Every analog block exists as hand-written transistors, and the reference core (`refcore`: the charge buffer's output stage, Cref and its switches) is drawn, DRC and LVS clean, and simulated from its extraction in every bench of `signoff/insigma.toml`. The whole loop counts in ngspice at every corner with the extracted core. The chip model and the controller's own verification are not built yet. What is open is listed in `signoff/pending`.
+Every analog block exists as hand-written transistors, and the reference core (`refcore`: the charge buffer's output stage, Cref and its switches) is drawn, DRC and LVS clean, and simulated from its extraction in every bench of `signoff/insigma.toml`. The whole loop counts in ngspice at every corner with the extracted core. A real-number SystemVerilog model of the front end, whose parameters come from block runs at each corner, runs the controller's RTL and gives the linearity over 1 ms windows. The controller has its own testbench around the model, a reset test and a pass through the OpenROAD flow. The datasheet is `doc/datasheet.rst`. What is open is listed in `signoff/pending`: the linearity at 10 pF misses 0.15 %FS by up to 0.009 %FS.
 
 ## Block diagram
 
@@ -113,6 +113,35 @@ In power-down at ff_hot, `powerdown` prints 338 nA into `vdd`, 0.7 nA into `vdig
 
 Supply current while converting 5 uA at tt is 432 uA. A top-level run of one converter (`loop_pin`, 80 us, that is the wake and one 256-cycle window) took 248 s of CPU time on one core at tt with the extracted core, timed around `signoff sim signoff/insigma.toml loop_pin --corner tt --samples 0` on an otherwise idle machine. The whole `.ci/run` of eb7a156 took 22.0 minutes on 8 cores (118 CPU minutes), and those of 3f72448 and 1ee528d, on a machine shared with other runs, 27.7 and 29.4 minutes. Measured from each run's deck and log times in the eb7a156 run, `wake` (two converters, 112 us) took 42.1 minutes over its 3 runs (14.9 at most), `loop_pin` 41.8 minutes over its 13 runs and `loop_count` (two converters, 80 us) 26.5 minutes over 3 runs, which is 110 of the 118 minutes. Every other bench took under 3 minutes in all.
 
+## Chip model
+
+`model/insigma_model.sv` models the front end from one rising phase edge to the next with closed-form solutions, so a 1 ms window costs about 0.16 s of CPU in Icarus. The pin relaxes toward the sensor supply through the sensor resistance onto its capacitance. On each rising edge of `ph` the comparator compares `vint` with `vrefhi`, and a decision draws Qref from the pin and the steering charge from the return node after the comparator delay. Qref is taken as
+
+Q = Q0 + k1·s + k2·s² + kv·(v_open - vreflo) + kd·(vdump - 0.35 V) + kr·(R_dump - 100 Ohm) + kp
+
+where s is the pin slope and v_open the pin voltage when S_pin opens, and kp applies after a draw in the period before. The integrator is an odd cubic Gm with its offset into Cint, with Cc and R to `vret` as a first-order return. Its output stops at the rails. The controller's RTL (`rtl/insigma_ctrl.sv`) runs the model unchanged (`model/insigma_run.sv`).
+
+The parameters come from block decks in `model/decks/` that `model/extract.py` runs at the corner that signoff sets, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the V2I biasing each block:
+
+| Deck | Blocks | Parameters |
+|---|---|---|
+| `qref.sp` | `cbuf` (`cbuf_gm`, extracted `refcore`), `v2i` | Q0, k1, k2 from pin slopes of 0, 5 uA into 20 pF and 5 uA into 10 pF, kv from the pin at 0.27 and 0.43 V, kd, kr, kp |
+| `integ.sp` | `integ`, `v2i` | offset, Gm fitted over +-0.3 V, Cint at 1 MHz |
+| `steer.sp` | `steer`, `v2i` | R and Cc at 100 kHz, charge per decision from the current out of `vret` |
+| `cmp.sp` | `cmp`, `v2i` | delay from `ph` to `take` at 10 mV |
+
+Two command benches use them. `model_agree` runs the transistor loop at 4.0 uA for 256 cycles (`model/decks/loop_4u.sp`) and the model on the same window, and prints `dn`, the model's count less the transistors'. `model_inl` runs 30 currents log-spaced from 10 nA to 5 uA, each at 8 seeded window phases (a pin shift at the end of the wake hold), trims the line through the means of 16 windows at 10 nA and at 5 uA, and prints the worst error in % of the full-scale count for Cpin of 10, 20 and 40 pF. Each bench simulates its own parameters, and both exit non-zero when a simulation fails.
+
+## Controller verification
+
+| Bench | What it does | Figure |
+|---|---|---|
+| `logic_bench` | Icarus testbench of the controller around the model: windows of 1 to 65535 cycles, each count against the model's own record of draws, `window` = 0, saturation at 65535, `en` falling in the hold, the settle phase and a window, one-cycle `done`, `ready`, and the first window 14.5 us after the first edge that sees `en` | `failures` |
+| `logic_reset` | Icarus test that applies reset and every power-down and wake sequence and counts output bits that are x or z on every clock edge after reset | `x_outputs` |
+| `logic_flow` | the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast, a 5% derate and a hold margin (`flow/`), and the controller's leakage from the ff_100C_1v95 library | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `controller_leakage_nw` |
+
+The leakage is taken from the fast library at 100 C, the nearest at or above 85 C. It flows from `vdig`, which `powerdown_current` does not count.
+
 ## Building and testing
 
 The project needs:
@@ -123,21 +152,25 @@ The project needs:
 - the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd)
 - KLayout 0.30's Python module `klayout` (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`), which draws the reference core
 - GNU make
+- Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, for the controller's flow
+- Python 3.11 with its standard library; `make plots` installs matplotlib into a virtual environment under `build/`
 
 The test command is
 
 ```
-signoff run signoff/refcore.toml
-signoff run signoff/insigma.toml
+make test
 ```
 
-which `make test` runs after building the controller and drawing the core (`make all`, which writes `build/gds/refcore.gds`). `signoff/refcore.toml` judges the drawn core alone (DRC in the kit's KLayout deck and in Magic, LVS, extraction, `core_phase_margin` and the planted layout fault). `.ci/run` installs what is missing, builds everything from source, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. To run one bench at one corner while working:
+which builds the controller, the model and the drawn core (`make all`), runs the tests of the project's own measurement code (`make test-measurement`), and then `signoff run signoff/refcore.toml` and `signoff run signoff/insigma.toml`. `signoff/refcore.toml` judges the drawn core alone (DRC in the kit's KLayout deck and in Magic, LVS, extraction, `core_phase_margin` and the planted layout fault). `signoff/insigma.toml` runs every bench at the three corners, the mismatch rows, the model, the controller's benches and flow, and the planted faults. `.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`. To run one bench at one corner while working:
 
 ```
 make loop_pin CORNER=ss_cold
+signoff sim signoff/insigma.toml model_inl --corner tt --samples 0
 ```
 
-The design-review runs are `make review-r2`, `review-r3`, `review-r6` and `review-r8`. `make crossings` runs the block benches at five crossings of process, supply, temperature and passives outside CI and writes `doc/crossings_table.rst` (about 10 minutes, see `doc/crossings.rst`). `make layout-png` redraws `doc/refcore_layout.png` from the GDS.
+The measurement tests cover the model's parameter fits (`model/extract.py`), the trim and INL (`model/inl.py`, `model/model_inl.py`), the parsing of model runs (`model/loop.py`), the worst-case picks and the decision check that the decks hand to `benches/pick.py`, and `sweeps/crossings.py`. Their inputs are in `tests/cases/`. The charge integrals, averages and sums that the decks compute with ngspice's own `meas` have no tests of their own.
+
+The design-review runs are `make review-r2`, `review-r3`, `review-r6` and `review-r8`. `make crossings` runs the block benches at five crossings of process, supply, temperature and passives outside CI and writes `doc/crossings_table.rst` (about 10 minutes, see `doc/crossings.rst`). `make plots` draws the datasheet's plots from the bench output of a sign-off run (`build/signoff/insigma/spec` by default), and `make layout-png` redraws `doc/refcore_layout.png` from the GDS. `make flow` runs the controller through the OpenROAD flow alone.
 
 ## Layout of the repository
 
@@ -145,12 +178,14 @@ The design-review runs are `make review-r2`, `review-r3`, `review-r6` and `revie
 |---|---|
 | `analog/` | one subcircuit a file: `v2i`, `cbuf_gm`, `refcore`, `integ`, `cmp`, `steer`, and the parents `cbuf` and `afe` |
 | `rtl/` | controller |
-| `benches/` | ngspice decks, the standard-cell and d_cosim wrapper (`chip.spice`), the bench references |
+| `benches/` | ngspice decks, the standard-cell and d_cosim wrapper (`chip.spice`), the bench references, the controller's testbenches, the worst-case picks (`pick.py`) |
 | `layout/` | the drawn core, one `klayout.db` script (`refcore.py`), and the script of its picture |
+| `model/` | the real-number front-end model, its run harness, the parameter decks and scripts, `model_agree` and `model_inl` |
+| `flow/` | the controller's OpenROAD flow configuration, constraints and script |
 | `signoff/` | sign-off configurations (`insigma.toml`, `refcore.toml`), the copies of the locked limits, `pending` |
 | `sweeps/` | the corner crossings, run outside CI |
-| `tests/faults/` | planted faults |
-| `doc/` | design review, design failures, corner crossings, the picture of the drawn core |
+| `tests/` | tests of the measurement code, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `doc/` | datasheet and its plots (`plots.py`), design review, design failures, corner crossings, the picture of the drawn core |
 
 Beyond the ports of the architecture, every block has a `bias_en` input, which pulls its bias gates to their off rails in power-down (case R11 of the design review).
 
