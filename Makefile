@@ -11,7 +11,7 @@ BENCHES := loop_count loop_pin wake powerdown buffer_ac buffer_op qref_slope \
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl model layout layout-png test clean $(BENCHES) review-r2 review-r3 review-r6 review-r8
+.PHONY: all rtl model layout layout-png test clean $(BENCHES) review-r0 review-r2 review-r3 review-r5 review-r6 review-r8
 
 all: rtl model layout
 
@@ -57,6 +57,9 @@ $(BENCHES): all
 review-r2: rz_charge
 review-r6: qref_slope
 review-r8: steer_charge
+
+review-r0 review-r5: all
+	$(SIGNOFF) sim $(CONFIG) model_review --corner $(CORNER) --samples 0
 
 review-r3: all
 	$(SIGNOFF) sim $(CONFIG) loop_pin --corner $(CORNER) --samples 0 --at rdump=1k

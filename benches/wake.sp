@@ -36,22 +36,23 @@ xchips vdd vdig 0
 set num_threads=1
 save count5 count4 done5 done4 pin5 pin4
 * A 10 ns step limit cut the run time by a fifth and moved no count or decision in loop_pin.
-tran 10n 96u
+tran 10n 80u
 
 * first done pulse gives the first window start
 meas tran t_done5 when v(done5)=0.9 rise=1
 meas tran t_done4 when v(done4)=0.9 rise=1
 
-* read five 64-cycle windows
-* The first two can be judged valid, which reaches 30.5 us, past the 20 us limit.
+* read four 64-cycle windows
+* Only the first window can be judged valid against the next three. A later one would start at
+* 30.5 us, past the 20 us limit, so the run stops at 80 us and reports 1 ms for any other case.
 * A valid window that opened before enable counts as valid at enable.
 * benches/pick.py reports the later valid start and the larger first deviation of the two conversions.
 let t_en = 0.5u
 let t_window = 64*250n
 foreach chip 5 4
-  let c = vector(5)
+  let c = vector(4)
   let k = 0
-  while k lt 5
+  while k lt 4
     let t_read = t_done$chip + k*t_window + 0.5u
     meas tran cv find v(count$chip) at=$&t_read
     let c[k] = floor(cv*1000+0.5)
@@ -60,7 +61,7 @@ foreach chip 5 4
   let first_dev = abs(c[0] - (c[1]+c[2]+c[3])/3)
   let valid = -1
   let k = 0
-  while k lt 2
+  while k lt 1
     let dev = abs(c[k] - (c[k+1]+c[k+2]+c[k+3])/3)
     if dev le 2
       if valid lt 0

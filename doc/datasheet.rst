@@ -129,3 +129,256 @@ The current follows from a two-point trim. Read N at two known currents (for
 example 10 nA and 5 uA, averaging several windows at each), and take
 I = I_low + (N - N_low)·(I_high - I_low)/(N_high - N_low). The trim removes
 Qref's corner spread (1432 to 1818 fC over the corners) and the offsets.
+
+Electrical characteristics
+--------------------------
+
+The figures come from ``.ci/run`` on a clean clone of commit 9e6bc2f
+(``signoff run signoff/insigma.toml``). The corners are tt (1.8 V, 25 C),
+ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
+and C). Transistor figures come from benches in which the reference core is
+simulated from its Magic extraction and every other block from its schematic
+(marked "extracted"), or from a block schematic alone ("schematic"). Model
+figures come from the real-number model with parameters that the same run
+extracted from block simulations at that corner. The benches use a sensor
+from 1.8 V, 20 pF on the pin unless stated, 1 kOhm behind ``vrefhi`` and
+``vreflo`` and 100 Ohm behind ``vdump`` and ``vret``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 14
+
+   * - Characteristic
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Count at 4.0 uA, 256 cycles
+     - 156 to 164 at tt
+     - 158
+     - 141
+     - 179
+     - extracted
+   * - N(4.0 uA)/N(2.0 uA)
+     - 1.94 to 2.06
+     - 2.000
+     - 2.014
+     - 2.011
+     - extracted
+   * - Charge per decision, pin at 0.35 V, fC
+     -
+     - 1619.5
+     - 1818.1
+     - 1432.1
+     - extracted
+   * - Charge per decision, pin ramping as at 5 uA less as at 10 nA, fC
+     - 4 max
+     - 3.23
+     - 3.57
+     - 3.00
+     - extracted
+   * - Pin average at 5 uA less its set point, mV
+     - +-15
+     - -0.22
+     - 0.36
+     - -0.23
+     - extracted
+   * - Pin average, 10 mismatch samples at tt, mV
+     - +-15
+     - -3.37 to 3.48
+     -
+     -
+     - extracted
+   * - INL after two-point trim, 1 ms, worst of 10, 20 and 40 pF, %FS
+     - 0.15 max
+     - 0.154
+     - 0.146
+     - 0.159
+     - model
+   * - INL at 20 pF, %FS
+     -
+     - 0.102
+     - 0.097
+     - 0.097
+     - model
+   * - Model count less transistor count at 4.0 uA
+     - +-2
+     - 0
+     - 0
+     - -1
+     - model and extracted
+   * - Enable to first valid window, us
+     - 20 max
+     - 14.50
+     - 14.50
+     - 14.50
+     - extracted
+   * - Charge buffer phase margin, deg
+     - 55 min
+     - 75.0
+     - 73.2
+     - 71.3
+     - extracted
+   * - V2I phase margin, deg
+     - 60 min
+     - 94.5
+     - 99.3
+     - 91.2
+     - schematic
+   * - V2I start-up, -40 C and 85 C, us
+     - 5 max
+     - 1.40, 1.52
+     - 1.46, 1.71
+     - 1.24, 1.32
+     - schematic
+   * - Supply current converting 5 uA, uA
+     - 500 max at tt
+     - 432
+     - 402
+     - 480
+     - extracted
+   * - Power-down current, analog, uA
+     - 1 max at ff_hot
+     -
+     -
+     - 0.344
+     - extracted
+   * - Comparator resolution at 1 mV, ns
+     - 10 max
+     - 0.66
+     - 1.93
+     - 0.45
+     - schematic
+   * - Average current into ``vrefhi`` at 5 uA, nA
+     - +-40
+     - 10.6
+     - 9.1
+     - 12.7
+     - extracted
+
+The count at a given current follows Qref, which moves with the MIM
+capacitance corner, and the two-point trim removes it. The INL at 10 pF misses
+0.15 %FS at tt and ff_hot (see Linearity). The controller's leakage and
+timing are in the Controller section.
+
+Linearity
+---------
+
+The INL is judged on the model over 30 currents log-spaced from 10 nA to 5 uA,
+each in single 1 ms windows at 8 seeded loop phases, after a two-point trim
+through the means of 16 windows at 10 nA and at 5 uA. It is printed in % of
+the full-scale count. One count is 0.032 %FS, so quantization alone reaches
+0.03 to 0.05 %FS. Above about 300 nA the transfer bows upward, because the
+buffer lags the pin ramp while S_pin is closed and Qref rises with the slope,
+about 3.2 fC at 5 uA into 20 pF and 6.5 fC into 10 pF at tt. The pin voltage
+at S_pin opening adds 0.048 fC/mV through the top plate's capacitance.
+
+.. figure:: plot_inl.png
+
+   INL after the two-point trim at tt, from the model (``model_inl``). Each
+   dot is one 1 ms window, the lines are the means.
+
+.. figure:: plot_count_error.png
+
+   Untrimmed count error at tt against the ideal count I·1 ms/Q0, in % of
+   the full-scale count, where Q0 is the corner's charge per decision with
+   the pin still (``model_inl``). The fall above 2 uA is Qref rising with the
+   pin slope, which the two-point trim turns into the bow of the INL.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient run, so the noise below is an estimate from ``.noise`` on each block
+in its tracking state (``benches/noise.sp``, run with
+``make noise CORNER=...``, that is ``signoff sim`` at each corner on the
+working tree of 446357a).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12
+
+   * - Estimate
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Integrator input noise at 10 kHz, nV/rtHz
+     - 180
+     - 172
+     - 185
+   * - Integrator input noise averaged over a 1 ms window, uV rms
+     - 19.9
+     - 20.4
+     - 19.5
+   * - The same as counts at 20 pF, 1.6 pC per count, millicounts rms
+     - 0.25
+     - 0.26
+     - 0.24
+   * - Comparator input noise over the preamp band, uV rms
+     - 672
+     - 603
+     - 763
+
+The integrator's noise moves the pin average over a window, which changes the
+charge left on the pin at the window's end. The comparator's noise enters
+after both integrators and is shaped twice. One decision moves ``vint`` by the
+steering charge over Cint, about 47 mV, so 0.7 mV rms at the comparator is
+about 0.015 counts. Both are far below the quantization of one count. The
+sensor's own noise and the noise of the reference sources are not included.
+
+Loop waveforms
+--------------
+
+.. figure:: plot_pin.png
+
+   Pin voltage at 5 uA over 12 clock periods with 10 and 40 pF, from the
+   model (``model_inl`` trace at tt). The pin drops by Qref/Cpin at each draw
+   and ramps at I/Cpin between.
+
+.. figure:: plot_buffer_loop.png
+
+   Loop gain of the charge buffer in phase 1 (restore, top plate on
+   ``vdump``) and phase 2 (top plate on the pin) with 10, 20 and 40 pF on
+   the pin, tt, extracted core (``buffer_ac``).
+
+.. figure:: plot_v2i_start.png
+
+   V2I bias current after enable at -40 C and 85 C, tt (``v2i_start``).
+
+Controller
+----------
+
+The controller is synthesisable SystemVerilog (``rtl/insigma_ctrl.sv``) on
+sky130_fd_sc_hd. The kit's stock OpenROAD flow with the slow and fast
+libraries, a 5% derate and a hold margin routes it with 0 violations, a worst
+setup slack of 1.718 ns and a worst hold slack of 0.091 ns (``logic_flow``).
+It takes 494 cells in 4395 um2. Its leakage from the ff_100C_1v95 library,
+the fast library nearest above 85 C, is 5.57 uW, about 2.9 uA from ``vdig``
+at 1.95 V. This is not part of the analog power-down current.
+
+Its testbench around the model (``logic_bench``) checks windows from 1 to
+65535 cycles against the model's own record of draws, ``window`` = 0,
+saturation, ``en`` falling in every phase of the wake, ``done`` and ``ready``
+and the 14.5 us start, with 0 failures. The reset test (``logic_reset``) finds
+no unknown output after reset through every power-down and wake sequence.
+
+Drawn core
+----------
+
+.. figure:: refcore_layout.png
+
+   The reference core (``refcore``): the buffer's output stage, Cref as four
+   MIM units with the top plate toward the pin switch, the Miller network,
+   the plate switches and their drivers (``layout/refcore.py``).
+
+Known limits
+------------
+
+* The INL at 10 pF is 0.154 %FS at tt and 0.159 %FS at ff_hot against
+  0.15 %FS. With 20 pF or more on the pin it is at most 0.102 %FS.
+* At ff, 1.98 V and 85 C with high R and C, a crossing outside the
+  specification's corners, the charge per decision rises by 5.27 fC between
+  10 nA and 5 uA against the 4 fC designed.
+* ``vdump`` must be fed through 1 kOhm or less. Its level moves Qref by up to
+  0.08 fC per mV.

@@ -8,9 +8,11 @@ for none, and the run that covers it, with what that run printed.
 
 Unless a row says otherwise, a figure comes from the whole
 ``signoff run signoff/insigma.toml`` that ``.ci/run`` made on a clean clone of
-commit eb7a156 on 2026-12-22 (3f72448 and 1ee528d gave the same figures). There the reference core (``refcore``) is
+commit 9e6bc2f on 2026-12-22 (446357a, eb7a156, 3f72448 and 1ee528d gave the
+same transistor figures). There the reference core (``refcore``) is
 simulated from its Magic extraction and every other block from its schematic
-(kit models, junction areas and estimated wire loads).
+(kit models, junction areas and estimated wire loads). Model figures come from
+the real-number model with parameters extracted in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +31,11 @@ simulated from its Magic extraction and every other block from its schematic
        R = 130 kOhm (``analog/steer.spice``), so no DC reaches the integrator.
      - ``loop_pin`` at tt: dv_mv = -0.22 mV (row ``pin_deviation``,
        at most 15 mV), 0.36 (ss_cold), -0.23 (ff_hot), and -3.37 to 3.48 on
-       10 mismatch samples at tt, all met. The model run at 10, 20 and 40 pF is not built.
+       10 mismatch samples at tt, all met. ``model_review`` (``make review-r0``,
+       ``signoff sim`` on the working tree after 9e6bc2f): pin average at
+       5 uA less its set point -0.92, -0.41 and -0.16 mV at 10, 20 and
+       40 pF at tt, at most 1.42 mV over the three corners, with swings of
+       306, 154 and 74 mV peak to peak at tt (403 mV at 10 pF at ss_cold).
    * - R1
      - blocker
      - One reference pair and one feedback pair each carry 0.4 V
@@ -84,7 +90,10 @@ simulated from its Magic extraction and every other block from its schematic
        1.8 V): t_valid_us = 14.50 (row ``wake_to_valid``, at most 20, met);
        the first window differs by 0.7 counts from the mean of the next three
        (2 asked). At ss_cold and ff_hot: 14.50 us, with 1.0 and 0.3 counts.
-       The model sweep is not built.
+       ``model_review`` (``make review-r5``, same runs as R0) over 10, 20
+       and 40 pF and 0.5, 1, 2, 4 and 5 uA: the first 64-cycle window
+       differs from the mean of the next three by at most 1.0 count at tt
+       and ff_hot and 1.33 at ss_cold (2 asked).
    * - R6
      - major
      - The buffer lags the ramping pin while S_pin is closed, so Qref rises
@@ -96,7 +105,8 @@ simulated from its Magic extraction and every other block from its schematic
        dq_fc = 3.23 (tt), 3.57 (ss_cold), 3.00 (ff_hot), at most 4, met.
        Missed at the crossing ff, 1.98 V, 85 C with high R and C (5.27 fC,
        ``doc/crossings.rst``), listed in ``signoff/pending``.
-       The model's Qref(I) is not built.
+       The model takes Qref against the pin slope from
+       ``model/decks/qref.sp``, up to 5 uA into 10 pF (R7, R10).
    * - R7
      - major
      - A model with a scalar Qref hides the loop-state, injection and sharing
@@ -173,10 +183,12 @@ Two further cases came from reading the plan against the specification.
        feed-forward capacitor from the top plate into the first stage's
        mirror was worked through on paper only: it loads the mirror node
        with a pole near 20 MHz and adds positive feedback in phase 1.
-     - ``model_inl``: see the README's results. The row ``inl`` stands in
-       ``signoff/pending`` with its best figure, out of reach after these
-       attempts. The model agrees with the transistor loop at 4.0 uA within
-       the ``model_agreement`` row.
+     - ``model_inl``: 0.154 (tt), 0.146 (ss_cold), 0.159 (ff_hot) %FS, all
+       at 10 pF (0.102, 0.097, 0.097 at 20 pF; 0.066, 0.072, 0.067 at 40 pF).
+       The row ``inl`` (at most 0.15) stands in ``signoff/pending`` with its
+       best figure, out of reach after these attempts. ``model_agree`` at
+       4.0 uA: dn = 0, 0 and -1 count (row ``model_agreement``, within 2,
+       met).
 
 Review of the first cut
 -----------------------

@@ -1,5 +1,6 @@
 # Model count against the transistor loop at 4.0 uA
 import concurrent.futures
+import os
 import pathlib
 import sys
 
@@ -16,11 +17,16 @@ def main():
     try:
         workdir, header, netlist = extract.corner_environment()
 
-        # run the transistor loop beside the block runs, which take a third of its time
-        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-            loop_run = pool.submit(extract.run_deck, "loop_4u", workdir, header, netlist)
+        # run the transistor loop beside the block runs when the machine has a core to spare
+        # Side by side on a busy machine, every other run slowed down more than this one gained.
+        if os.getloadavg()[0] < (os.cpu_count() or 1) - 2:
+            with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+                loop_run = pool.submit(extract.run_deck, "loop_4u", workdir, header, netlist)
+                params = extract.extract(workdir, header, netlist)
+                log = loop_run.result()
+        else:
             params = extract.extract(workdir, header, netlist)
-            log = loop_run.result()
+            log = extract.run_deck("loop_4u", workdir, header, netlist)
         params_path = pathlib.Path(workdir) / "model_params.txt"
         extract.write_parameters(params, params_path)
         extract.print_figures(params)

@@ -65,22 +65,30 @@ The 2 pF on `vdump` closes the top plate's charge on chip at every restore and a
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit eb7a156 on 2026-12-22 (clean clones of 3f72448 and 1ee528d gave the same figures), whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The reference core (`refcore`) is simulated from its Magic extraction (capacitance only) in every bench, and every other block from its schematic with junction areas and estimated wire loads. Note that the tool labels every figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
+The figures below come from `.ci/run` on a clean clone of commit 9e6bc2f on 2026-12-22, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt. The transistor figures are the same as in the clean-clone runs of 446357a, eb7a156, 3f72448 and 1ee528d. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The Source column says where a figure comes from: "extracted" means that the reference core (`refcore`) is simulated from its Magic extraction (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, "model" means the real-number model with parameters from block runs of the same kind at that corner, and "logic" means the controller's RTL or netlist. Note that the tool labels every transistor figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| `count_ratio`, N(4 uA)/N(2 uA) | 1.94 to 2.06 | 2.000 (158/79) | 2.014 (141/70) | 2.011 (179/89) | `loop_count` |
-| `count_4u_typical` | 156 to 164 | 158 | | | `loop_count` |
-| `pin_deviation`, mV | +-15 | -0.22 | 0.36 | -0.23 | `loop_pin` |
-| `pin_deviation_mismatch`, mV, 10 samples | +-15 | -3.37 to 3.48 | | | `loop_pin` |
-| `buffer_phase_margin`, deg | 55 min | 75.0 | 73.2 | 71.3 | `buffer_ac` |
-| `v2i_phase_margin`, deg | 60 min | 94.5 | 99.3 | 91.2 | `v2i_ac` |
-| `v2i_startup`, us, -40 C / 85 C | 5 max | 1.40 / 1.52 | 1.46 / 1.71 | 1.24 / 1.32 | `v2i_start` |
-| `wake_to_valid`, us | 20 max | 14.50 | 14.50 | 14.50 | `wake` |
-| `powerdown_current`, uA | 1 max | | | 0.344 | `powerdown` |
-| `active_current`, uA | 500 max | 432 | | | `loop_pin` |
-| `model_agreement`, `inl`, `inl_stretch` | | not built | | | model |
-| `logic_bench`, `logic_reset`, flow rows | | not built | | | controller |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|---|
+| `count_ratio`, N(4 uA)/N(2 uA) | 1.94 to 2.06 | 2.000 (158/79) | 2.014 (141/70) | 2.011 (179/89) | `loop_count` | extracted |
+| `count_4u_typical` | 156 to 164 | 158 | | | `loop_count` | extracted |
+| `pin_deviation`, mV | +-15 | -0.22 | 0.36 | -0.23 | `loop_pin` | extracted |
+| `pin_deviation_mismatch`, mV, 10 samples | +-15 | -3.37 to 3.48 | | | `loop_pin` | extracted |
+| `buffer_phase_margin`, deg | 55 min | 75.0 | 73.2 | 71.3 | `buffer_ac` | extracted |
+| `v2i_phase_margin`, deg | 60 min | 94.5 | 99.3 | 91.2 | `v2i_ac` | schematic |
+| `v2i_startup`, us, -40 C / 85 C | 5 max | 1.40 / 1.52 | 1.46 / 1.71 | 1.24 / 1.32 | `v2i_start` | schematic |
+| `wake_to_valid`, us | 20 max | 14.50 | 14.50 | 14.50 | `wake` | extracted |
+| `powerdown_current`, uA | 1 max | | | 0.344 | `powerdown` | extracted |
+| `active_current`, uA | 500 max | 432 | | | `loop_pin` | extracted |
+| `model_agreement`, counts | +-2 | 0 (158/158) | 0 (141/141) | -1 (178/179) | `model_agree` | model and extracted |
+| `inl`, %FS, worst of 10, 20, 40 pF | 0.15 max | 0.154 (missed) | 0.146 | 0.159 (missed) | `model_inl` | model |
+| `inl_stretch`, %FS | 0.05 max, stretch | 0.154 | 0.146 | 0.159 | `model_inl` | model |
+| `logic_bench`, failures | 0 max | 0 | | | `logic_bench` | logic |
+| `logic_reset`, unknown outputs | 0 max | 0 | | | `logic_reset` | logic |
+| `flow_violations` | 0 max | 0 | | | `logic_flow` | logic |
+| `flow_setup_slack`, ns | 0 min | 1.718 | | | `logic_flow` | logic |
+| `flow_hold_slack`, ns | 0 min | 0.091 | | | `logic_flow` | logic |
+
+The INL at 10, 20 and 40 pF is 0.154, 0.102 and 0.066 %FS at tt, 0.146, 0.097 and 0.072 at ss_cold, and 0.159, 0.097 and 0.067 at ff_hot. Only 10 pF misses, where the pin ramps twice as fast as at 20 pF while S_pin is closed and the buffer's lag makes Qref rise with the current. The row stands in `signoff/pending` after three recorded attempts (R10 of `doc/design_review.rst`). The controller's leakage from the cell library (ff_100C_1v95) is 5.57 uW, about 2.9 uA from `vdig` at 1.95 V, which the analog `powerdown_current` row does not include. The flow places 494 cells (taps included, fill excluded) in 4395 um2 on a 9332 um2 die.
 
 The counts in 256 cycles follow Qref, which moves with the MIM corner (1620 fC at tt, 1818 fC at ss_cold, 1432 fC at ff_hot in `qref_slope` on the extracted core). The two-point trim removes this. The 34.5 fF that Magic finds between metal 4 and metal 3 of Cref adds about 14 fC of this at tt (see `doc/failures.rst`).
 
@@ -170,7 +178,7 @@ signoff sim signoff/insigma.toml model_inl --corner tt --samples 0
 
 The measurement tests cover the model's parameter fits (`model/extract.py`), the trim and INL (`model/inl.py`, `model/model_inl.py`), the parsing of model runs (`model/loop.py`), the worst-case picks and the decision check that the decks hand to `benches/pick.py`, and `sweeps/crossings.py`. Their inputs are in `tests/cases/`. The charge integrals, averages and sums that the decks compute with ngspice's own `meas` have no tests of their own.
 
-The design-review runs are `make review-r2`, `review-r3`, `review-r6` and `review-r8`. `make crossings` runs the block benches at five crossings of process, supply, temperature and passives outside CI and writes `doc/crossings_table.rst` (about 10 minutes, see `doc/crossings.rst`). `make plots` draws the datasheet's plots from the bench output of a sign-off run (`build/signoff/insigma/spec` by default), and `make layout-png` redraws `doc/refcore_layout.png` from the GDS. `make flow` runs the controller through the OpenROAD flow alone.
+The design-review runs are `make review-r0`, `review-r2`, `review-r3`, `review-r5`, `review-r6` and `review-r8`; `review-r0` and `review-r5` run the model bench `model_review`, which prints the pin average and swing at full scale and the first window's difference from the next three over 10, 20 and 40 pF and 0.5 to 5 uA. `make crossings` runs the block benches at five crossings of process, supply, temperature and passives outside CI and writes `doc/crossings_table.rst` (about 10 minutes, see `doc/crossings.rst`). `make plots` draws the datasheet's plots from the bench output of a sign-off run (`build/signoff/insigma/spec` by default), and `make layout-png` redraws `doc/refcore_layout.png` from the GDS. `make flow` runs the controller through the OpenROAD flow alone.
 
 ## Layout of the repository
 
