@@ -133,7 +133,7 @@ Qref's corner spread (1432 to 1818 fC over the corners) and the offsets.
 Electrical characteristics
 --------------------------
 
-The figures come from ``.ci/run`` on a clean clone of commit 9e6bc2f
+The figures come from ``.ci/run`` on a clean clone of commit 6d6bfe2
 (``signoff run signoff/insigma.toml``). The corners are tt (1.8 V, 25 C),
 ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
 and C). Transistor figures come from benches in which the reference core is
