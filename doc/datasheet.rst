@@ -262,6 +262,9 @@ capacitance corner, and the two-point trim removes it. The INL at 10 pF misses
 0.15 %FS at tt and ff_hot (see Linearity). The controller's leakage and
 timing are in the Controller section.
 
+The plots below are drawn by ``doc/plots.py`` (``make plots``) from the tt
+bench output of the same run of 6d6bfe2, ``build/signoff/insigma/spec``.
+
 Linearity
 ---------
 
