@@ -11,6 +11,8 @@ DECKS = ROOT / "model" / "decks"
 
 # Pin capacitance of the block decks: 20 pF off chip and the 150 fF wire estimate
 CPIN_DECK = 20.15e-12
+# wire estimate that the model runs add to each off-chip pin capacitance
+WIRE = 0.15e-12
 VSENSOR = 1.8
 VREFLO = 0.35
 
@@ -26,6 +28,15 @@ FIELD = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+)")
 
 class ExtractionError(Exception):
     pass
+
+
+def rsens_for(current):
+    """Sensor resistance that draws current from VSENSOR with the pin at its set point."""
+    return (VSENSOR - VREFLO) / current
+
+
+def current_for(rsens):
+    return (VSENSOR - VREFLO) / rsens
 
 
 def spice_number(text):
@@ -268,6 +279,14 @@ def write_parameters(params, path):
             handle.write(f"{key} {params[key]:.9e}\n")
 
 
+def save_parameters(workdir, params):
+    """Write the parameters for the model into the run folder, print them and return the file."""
+    path = pathlib.Path(workdir) / "model_params.txt"
+    write_parameters(params, path)
+    print_figures(params)
+    return path
+
+
 def print_figures(params):
     full_scale = params["slope_full_scale"]
     slope_fc = (params["qref_slope1"] * full_scale + params["qref_slope2"] * full_scale ** 2) * 1e15
@@ -298,8 +317,7 @@ def main():
     except (ExtractionError, OSError) as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
-    write_parameters(params, pathlib.Path(workdir) / "model_params.txt")
-    print_figures(params)
+    save_parameters(workdir, params)
     return 0
 
 

@@ -1,7 +1,6 @@
 # Model count against the transistor loop at 4.0 uA
 import concurrent.futures
 import os
-import pathlib
 import sys
 
 import extract
@@ -27,9 +26,7 @@ def main():
         else:
             params = extract.extract(workdir, header, netlist)
             log = extract.run_deck("loop_4u", workdir, header, netlist)
-        params_path = pathlib.Path(workdir) / "model_params.txt"
-        extract.write_parameters(params, params_path)
-        extract.print_figures(params)
+        params_path = extract.save_parameters(workdir, params)
         n_transistor = extract.need(extract.figures(log), "n_transistor", "loop_4u")
 
         # run the model on the same window

@@ -7,15 +7,10 @@ import inl
 import loop
 
 PIN_CAPACITANCES = [10e-12, 20e-12, 40e-12]
-WIRE = 0.15e-12
 CURRENTS = inl.log_currents(10e-9, 5e-6, 30)
 PHASES = 8
 TRIM_WINDOWS = 16
 WINDOW = 4000
-
-
-def rsens_for(current):
-    return (extract.VSENSOR - extract.VREFLO) / current
 
 
 def jobs_for(cpin):
@@ -24,11 +19,11 @@ def jobs_for(cpin):
     seed = 1
     for current in (CURRENTS[0], CURRENTS[-1]):
         for _ in range(TRIM_WINDOWS):
-            jobs.append((cpin + WIRE, rsens_for(current), WINDOW, seed))
+            jobs.append((cpin + extract.WIRE, extract.rsens_for(current), WINDOW, seed))
             seed += 1
     for current in CURRENTS:
         for _ in range(PHASES):
-            jobs.append((cpin + WIRE, rsens_for(current), WINDOW, seed))
+            jobs.append((cpin + extract.WIRE, extract.rsens_for(current), WINDOW, seed))
             seed += 1
     return jobs
 
@@ -38,7 +33,7 @@ def judge(records, cpin, workdir):
     trim_low = [r["count"] for r in records[:TRIM_WINDOWS]]
     trim_high = [r["count"] for r in records[TRIM_WINDOWS:2 * TRIM_WINDOWS]]
     offset, gain = inl.trim(trim_low, trim_high, CURRENTS[0], CURRENTS[-1])
-    windows = [((extract.VSENSOR - extract.VREFLO) / r["rsens"], r["count"])
+    windows = [(extract.current_for(r["rsens"]), r["count"])
                for r in records[2 * TRIM_WINDOWS:]]
     rows = inl.inl_table(windows, offset, gain, CURRENTS[-1])
     with open(pathlib.Path(workdir) / f"inl_{cpin * 1e12:.0f}pf.csv", "w") as handle:
@@ -51,10 +46,7 @@ def judge(records, cpin, workdir):
 def main():
     try:
         workdir, header, netlist = extract.corner_environment()
-        params = extract.extract(workdir, header, netlist)
-        params_path = pathlib.Path(workdir) / "model_params.txt"
-        extract.write_parameters(params, params_path)
-        extract.print_figures(params)
+        params_path = extract.save_parameters(workdir, extract.extract(workdir, header, netlist))
 
         results = {}
         for cpin in PIN_CAPACITANCES:
@@ -69,7 +61,7 @@ def main():
     try:
         for cpin in (PIN_CAPACITANCES[0], PIN_CAPACITANCES[-1]):
             name = f"pin_{cpin * 1e12:.0f}pf"
-            loop.run(params_path, [(cpin + WIRE, rsens_for(CURRENTS[-1]), 64, 0)], workdir, name,
+            loop.run(params_path, [(cpin + extract.WIRE, extract.rsens_for(CURRENTS[-1]), 64, 0)], workdir, name,
                      trace=(1, pathlib.Path(workdir) / f"{name}.txt"))
     except (loop.ModelError, OSError) as error:
         print(f"model_inl: {error}", file=sys.stderr)

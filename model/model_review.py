@@ -6,14 +6,9 @@ import extract
 import loop
 
 PIN_CAPACITANCES = [10e-12, 20e-12, 40e-12]
-WIRE = 0.15e-12
 WAKE_CURRENTS = [0.5e-6, 1e-6, 2e-6, 4e-6, 5e-6]
 FULL_SCALE = 5e-6
 WAKE_WINDOW = 64
-
-
-def rsens_for(current):
-    return (extract.VSENSOR - extract.VREFLO) / current
 
 
 def read_trace(path):
@@ -49,17 +44,14 @@ def pin_statistics(samples, start):
 def main():
     try:
         workdir, header, netlist = extract.corner_environment()
-        params = extract.extract(workdir, header, netlist)
-        params_path = pathlib.Path(workdir) / "model_params.txt"
-        extract.write_parameters(params, params_path)
-        extract.print_figures(params)
+        params_path = extract.save_parameters(workdir, extract.extract(workdir, header, netlist))
 
         # pin average and swing at full scale (R0)
         figures = {}
         for cpin in PIN_CAPACITANCES:
             name = f"pin_{cpin * 1e12:.0f}pf"
             trace = pathlib.Path(workdir) / f"{name}.txt"
-            loop.run(params_path, [(cpin + WIRE, rsens_for(FULL_SCALE), 256, 0)], workdir, name, trace=(1, trace))
+            loop.run(params_path, [(cpin + extract.WIRE, extract.rsens_for(FULL_SCALE), 256, 0)], workdir, name, trace=(1, trace))
             average, swing = pin_statistics(read_trace(trace), 30e-6)
             figures[f"pin_dev_{cpin * 1e12:.0f}pf_mv"] = (average - extract.VREFLO) * 1e3
             figures[f"pin_pp_{cpin * 1e12:.0f}pf_mv"] = swing * 1e3
@@ -71,12 +63,12 @@ def main():
         for cpin in PIN_CAPACITANCES:
             jobs = []
             for current in WAKE_CURRENTS:
-                jobs.append((cpin + WIRE, rsens_for(current), WAKE_WINDOW, 0))
-                jobs.append((cpin + WIRE, rsens_for(current), 4 * WAKE_WINDOW, 0))
+                jobs.append((cpin + extract.WIRE, extract.rsens_for(current), WAKE_WINDOW, 0))
+                jobs.append((cpin + extract.WIRE, extract.rsens_for(current), 4 * WAKE_WINDOW, 0))
             records = loop.run(params_path, jobs, workdir, f"wake_{cpin * 1e12:.0f}pf")
             for first, four in zip(records[0::2], records[1::2]):
                 deviation = abs(first["count"] - (four["count"] - first["count"]) / 3.0)
-                current = (extract.VSENSOR - extract.VREFLO) / first["rsens"]
+                current = extract.current_for(first["rsens"])
                 print(f"model_review: {cpin * 1e12:.0f} pF, {current * 1e6:.1f} uA: first window "
                       f"{first['count']}, next three {four['count'] - first['count']}, deviation {deviation:.2f}")
                 worst = max(worst, deviation)
