@@ -8,7 +8,7 @@ for none, and the run that covers it, with what that run printed.
 
 Unless a row says otherwise, a figure comes from the whole
 ``signoff run signoff/insigma.toml`` that ``.ci/run`` made on a clean clone of
-commit 6d6bfe2 on 2026-12-23 (9e6bc2f, 446357a, eb7a156, 3f72448 and 1ee528d
+commit 6d6bfe2 on 2026-12-23 (a6443bf, 9e6bc2f, 446357a, eb7a156, 3f72448 and 1ee528d
 gave the same transistor figures). There the reference core (``refcore``) is
 simulated from its Magic extraction and every other block from its schematic
 (kit models, junction areas and estimated wire loads). Model figures come from

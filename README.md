@@ -65,7 +65,7 @@ The 2 pF on `vdump` closes the top plate's charge on chip at every restore and a
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6d6bfe2 on 2026-12-23, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt. The model and logic figures are the same as in the clean-clone runs of 9e6bc2f and 446357a, and the transistor figures as in those and the runs of eb7a156, 3f72448 and 1ee528d. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The Source column says where a figure comes from: "extracted" means that the reference core (`refcore`) is simulated from its Magic extraction (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, "model" means the real-number model with parameters from block runs of the same kind at that corner, and "logic" means the controller's RTL or netlist. Note that the tool labels every transistor figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
+The figures below come from `.ci/run` on a clean clone of commit 6d6bfe2 on 2026-12-23, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt. The clean-clone run of a6443bf, which shares the model benches' set-up and runs both controller testbenches through one script, printed the same row lines. The model and logic figures are the same as in the clean-clone runs of 9e6bc2f and 446357a, and the transistor figures as in those and the runs of eb7a156, 3f72448 and 1ee528d. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The Source column says where a figure comes from: "extracted" means that the reference core (`refcore`) is simulated from its Magic extraction (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, "model" means the real-number model with parameters from block runs of the same kind at that corner, and "logic" means the controller's RTL or netlist. Note that the tool labels every transistor figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -119,7 +119,7 @@ The project's own rows come from the design review (`doc/design_review.rst`):
 
 In power-down at ff_hot, `powerdown` prints 338 nA into `vdd`, 0.7 nA into `vdig`, 0.2 nA from `vdump`, 1.3 nA from `vret`, 2.6 nA from each of `vrefhi` and `vreflo` and 4.5 nA into the pin. Split by block (on a copy of the blocks held in power-down), `refcore` takes 306 nA, which is the off current of its wide output stage, `v2i` 19 nA, `cmp` 7 nA and the others under 1 nA each.
 
-Supply current while converting 5 uA at tt is 432 uA. A top-level run of one converter (`loop_pin`, 80 us, that is the wake and one 256-cycle window) took 248 s of CPU time on one core at tt with the extracted core, timed around `signoff sim signoff/insigma.toml loop_pin --corner tt --samples 0` on an otherwise idle machine. The whole `.ci/run` of 6d6bfe2 took 28.4 minutes on 8 cores (184 CPU minutes): 1445 s for the rows, 253 s for the planted faults, and the rest for the build, the measurement tests and `refcore`. Measured from each run's deck and log times in that run, `loop_pin` took 55.5 minutes over its 13 runs (4.7 at most), `loop_count` (two converters, 80 us) 38.9 minutes over 3 runs (14.1 at most), `wake` (two converters, 80 us) 38.1 minutes over 3 runs (13.2 at most), `model_agree` 16.8 minutes and `model_inl` 10.7 minutes over 3 runs each, which is 160 of the 173 minutes that the benches took. Every other bench took under 3.5 minutes in all. The earlier runs took 22.0 minutes (eb7a156, 118 CPU minutes, before the model benches), 30.8 minutes (446357a) and 32.3 minutes (9e6bc2f, with `wake` at 96 us and `model_agree` running its transistor loop beside its block runs on a loaded machine).
+Supply current while converting 5 uA at tt is 432 uA. A top-level run of one converter (`loop_pin`, 80 us, that is the wake and one 256-cycle window) took 248 s of CPU time on one core at tt with the extracted core, timed around `signoff sim signoff/insigma.toml loop_pin --corner tt --samples 0` on an otherwise idle machine. The whole `.ci/run` of 6d6bfe2 took 28.4 minutes on 8 cores (184 CPU minutes): 1445 s for the rows, 253 s for the planted faults, and the rest for the build, the measurement tests and `refcore`. Measured from each run's deck and log times in that run, `loop_pin` took 55.5 minutes over its 13 runs (4.7 at most), `loop_count` (two converters, 80 us) 38.9 minutes over 3 runs (14.1 at most), `wake` (two converters, 80 us) 38.1 minutes over 3 runs (13.2 at most), `model_agree` 16.8 minutes and `model_inl` 10.7 minutes over 3 runs each, which is 160 of the 173 minutes that the benches took. Every other bench took under 3.5 minutes in all. The `.ci/run` of a6443bf took 28.8 minutes (182 CPU minutes, faults 277 s). The earlier runs took 22.0 minutes (eb7a156, 118 CPU minutes, before the model benches), 30.8 minutes (446357a) and 32.3 minutes (9e6bc2f, with `wake` at 96 us and `model_agree` running its transistor loop beside its block runs on a loaded machine).
 
 ## Chip model
 
