@@ -1,5 +1,5 @@
 * Charge buffer first stage
-.subckt cbuf_gm vdd vss vrefhi vreflo top bot sel o1 ib bias_en
+.subckt cbuf_gm vdd vss vrefhi vreflo pin top bot sel o1 ib bias_en
 
 * Power down
 * Each bias gate is pulled to its off rail, so no device is left on a floating gate.
@@ -50,6 +50,27 @@ XMPY o1 vpc py vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24
 XMLX px dx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ small so that the mirror pole stays high, regular Vt so the cascode keeps its Vds at ff_hot
 XMLY py dx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches MLX
 
+* Ramp feed-forward
+* While S_pin is closed, XCFF feeds the pin's ramp current into the mirror side, which supplies
+* refcore's Miller current, so pairs A and B follow the ramp with no input error. While S_pin is
+* open it feeds a dummy fold instead, so the restore never sees the ramp and the pin keeps a fixed 0.43 pF.
+XCFF cff pin sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5  $ 0.43 pF, XCC plus the driver's Cgd, top plate on the switched side
+XRFF cff cffs vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 20 kOhm, hides XCFF from fx above 20 MHz, so the fold pole stays high
+XMFX cffs sel fx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small beside XRFF
+XMFD cffs selb fd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches XMFX
+
+* Balance the fold
+* The 0.4 V step at each phase edge kicks the cascode bias, and fx and fy then drift together for
+* tens of ns. XCBAL loads fy as XCFF loads fx, so that drift stays common mode and never reaches o1.
+XCBAL cbal vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5  $ matches XCFF
+XRBAL cbal cbals vss sky130_fd_pr__res_high_po w=0.35 l=20  $ matches XRFF
+XMBY cbals sel fy vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches XMFX
+XMBD cbals selb fd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches XMFX
+
+* Dummy fold
+XMSD fd ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA, one seventh of MSX
+XMCD vdd vnc fd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ density of MCX, so fd sits at the level of fx
+
 * Wire loads
 Co1 o1 vss 10f  $ wire load
 Cfx fx vss 5f  $ wire load
@@ -58,4 +79,8 @@ Csa sa vss 5f  $ wire load
 Csb sb vss 5f  $ wire load
 Cvsel vsel vss 5f  $ wire load
 Cdx dx vss 3f  $ wire load
+Ccff cffs vss 3f  $ wire load
+Ccbal cbals vss 3f  $ wire load
+Cfd fd vss 5f  $ wire load
+Cpinw pin vss 10f  $ wire load and XCFF bottom plate
 .ends cbuf_gm

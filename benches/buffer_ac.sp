@@ -29,7 +29,7 @@ Cpin pin 0 {cpin}
 Rpin pin lo_s 1G
 
 * Break the loop at both first-stage inputs
-Xgm vdd 0 vrefhi vreflo top_in bot_in sel o1 ib_cbuf vdd cbuf_gm
+Xgm vdd 0 vrefhi vreflo pin top_in bot_in sel o1 ib_cbuf vdd cbuf_gm
 Xcore vdd 0 o1 top bot pin vdump ph take loop_rst sel ib_ref vdd refcore
 Lbot bot bot_in 1T
 Cbot bot_in inj 1T

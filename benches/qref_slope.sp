@@ -1,5 +1,4 @@
 * Reference charge against pin slope
-.include analog/cbuf.spice
 .include benches/refs.spice
 
 .param rsens=290k v0=0.43 dump_level=0.35 rdump=100
@@ -32,7 +31,11 @@ Rtk tk_s take 500
 * Start the pin where the draw leaves it at the set point
 .ic v(pin_ext)={v0}
 
-Xbuf vdd 0 vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref vdd cbuf
+* Meter the reference core's pin alone
+* The feed-forward capacitor of cbuf_gm stays on the pin in both phases and takes no charge per
+* decision, but metered with the draw it would add its share of the sensor ramp.
+Xgm vdd 0 vrefhi vreflo pin_ext top bot sel o1 ib_cbuf vdd cbuf_gm
+Xcore vdd 0 o1 top bot pin vdump ph take loop_rst sel ib_ref vdd refcore
 
 * Resolve the charge to 0.1 fC
 * At the default tolerances and a 0.2 ns step, q_lo_fc was off by up to 5 fC and dq_fc by up to 7 fC from a converged run.

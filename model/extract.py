@@ -120,14 +120,17 @@ def qref_from_log(log):
                for line in log.splitlines() if line.startswith("repeat ")]
     if len(points) != 7 or len(repeats) != 1:
         raise ExtractionError(f"qref: {len(points)} points and {len(repeats)} repeats, expected 7 and 1")
-    return fit_qref(points, repeats[0])
+    cpin_macro = need(figures(log), "cpin_macro_pf", "qref") * 1e-12
+    if not 0.0 <= cpin_macro < 2e-12:
+        raise ExtractionError(f"qref: the macro's own pin capacitance of {cpin_macro:.3g} F is not 0 to 2 pF")
+    return fit_qref(points, repeats[0], cpin_macro)
 
 
-def slope_of(rsens, v_open):
-    return (VSENSOR - v_open) / (rsens * CPIN_DECK)
+def slope_of(rsens, v_open, cpin_macro):
+    return (VSENSOR - v_open) / (rsens * (CPIN_DECK + cpin_macro))
 
 
-def fit_qref(points, repeat):
+def fit_qref(points, repeat, cpin_macro):
     """Points are the seven draws of the qref deck in order, charges in fC."""
     low, mid, high, below, above, dump, rdump = points
     for point in (low, mid, high, below, above, dump, rdump):
@@ -139,7 +142,7 @@ def fit_qref(points, repeat):
     qref_pin = (above["q"] - below["q"]) / (above["v_open"] - below["v_open"])
 
     # slope, quadratic through the three calibrated points (5 uA into 20 pF and into 10 pF)
-    slopes = [slope_of(p["rsens"], p["v_open"]) for p in (low, mid, high)]
+    slopes = [slope_of(p["rsens"], p["v_open"], cpin_macro) for p in (low, mid, high)]
     charges = [p["q"] - qref_pin * (p["v_open"] - VREFLO) for p in (low, mid, high)]
     if not slopes[0] < slopes[1] < slopes[2]:
         raise ExtractionError("qref: the slopes are not in rising order")
@@ -153,7 +156,7 @@ def fit_qref(points, repeat):
 
     # second of two draws, less what the fit gives for its pin state
     def charge(v_open, rsens):
-        s = slope_of(rsens, v_open)
+        s = slope_of(rsens, v_open, cpin_macro)
         return q0 + q1 * s + q2 * s * s + qref_pin * (v_open - VREFLO)
     qref_repeat = repeat["q2_fc"] * 1e-15 - charge(repeat["v2"], mid["rsens"])
 
@@ -166,6 +169,7 @@ def fit_qref(points, repeat):
         "qref_rdump": qref_rdump,
         "qref_repeat": qref_repeat,
         "slope_full_scale": slopes[1],
+        "cpin_macro": cpin_macro,
     }
 
 
@@ -273,7 +277,7 @@ def check(params):
 
 def write_parameters(params, path):
     keys = ["qref0", "qref_slope1", "qref_slope2", "qref_pin", "qref_dump", "qref_rdump", "qref_repeat",
-            "gm1", "gm3", "integ_offset", "cint", "ccouple", "rreturn", "qsteer", "tcmp"]
+            "cpin_macro", "gm1", "gm3", "integ_offset", "cint", "ccouple", "rreturn", "qsteer", "tcmp"]
     with open(path, "w") as handle:
         for key in keys:
             handle.write(f"{key} {params[key]:.9e}\n")
@@ -294,6 +298,7 @@ def print_figures(params):
     print(f"qref_slope_fc = {slope_fc:.3f}")
     print(f"qref_pin_fc_per_mv = {params['qref_pin'] * 1e12:.4f}")
     print(f"qref_repeat_fc = {params['qref_repeat'] * 1e15:.3f}")
+    print(f"cpin_macro_pf = {params['cpin_macro'] * 1e12:.3f}")
     print(f"gm_us = {params['gm1'] * 1e6:.3f}")
     print(f"integ_offset_mv = {params['integ_offset'] * 1e3:.3f}")
     print(f"cint_pf = {params['cint'] * 1e12:.3f}")

@@ -12,6 +12,7 @@ module insigma_model (
   real vsensor = 1.8;
   real rsens = 362.5e3;
   real cpin = 20.15e-12;
+  real cpin_macro = 0.0;  // on chip, added to each job's cpin
   real pin_leakage = 0.0;
 
   // reference levels and the vdump source
@@ -228,6 +229,7 @@ module insigma_model (
       "qref_dump": qref_dump = value;
       "qref_rdump": qref_rdump = value;
       "qref_repeat": qref_repeat = value;
+      "cpin_macro": cpin_macro = value;
       "gm1": gm1 = value;
       "gm3": gm3 = value;
       "integ_offset": integ_offset = value;

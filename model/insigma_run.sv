@@ -64,7 +64,7 @@ module insigma_run;
       // power down and set the sensor
       en = 1'b0;
       repeat (4) @(posedge clk);
-      front_end.cpin = job_cpin;
+      front_end.cpin = job_cpin + front_end.cpin_macro;
       front_end.rsens = job_rsens;
       window = job_window[15:0];
       #(period_ns / 2.0);

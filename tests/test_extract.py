@@ -140,6 +140,20 @@ class QrefTest(unittest.TestCase):
         with self.assertRaisesRegex(extract.ExtractionError, "too close"):
             self.fit(lines)
 
+    def test_macro_pin_capacitance_scales_the_slopes(self):
+        lines = [line.replace("cpin_macro_pf =  0.000000e+00", "cpin_macro_pf =  4.500000e-01") for line in qref_lines()]
+        params = self.fit(lines)
+        self.assertTrue(math.isclose(params["cpin_macro"], 0.45e-12, rel_tol=1e-9))
+        expected = (1.8 - 0.3497) / (290e3 * 20.6e-12)
+        self.assertTrue(math.isclose(params["slope_full_scale"], expected, rel_tol=1e-6), params["slope_full_scale"])
+
+    def test_missing_or_negative_macro_pin_capacitance_fails(self):
+        missing = [line for line in qref_lines() if not line.startswith("cpin_macro_pf")]
+        negative = [line.replace("cpin_macro_pf =  0.000000e+00", "cpin_macro_pf = -4.500000e-01") for line in qref_lines()]
+        for name, lines in (("missing", missing), ("negative", negative)):
+            with self.subTest(name), self.assertRaisesRegex(extract.ExtractionError, "cpin_macro|pin capacitance"):
+                self.fit(lines)
+
     def test_garbled_point_fails(self):
         for old, new in (("v_open=3.511000e-01", "v_open=-nan"), ("q_fc=1.6004029255e+03", "q_fc=")):
             lines = [line.replace(old, new) for line in qref_lines()]

@@ -1,5 +1,4 @@
 * Model parameters: charge per decision
-.include analog/cbuf.spice
 
 .param rsens=290k v0=0.43 dump_level=0.35 rdump=100 twice=0
 
@@ -31,14 +30,17 @@ Vtk tk_s 0 pwl(0 0 0.26u 0 0.261u {vdd} 0.376u {vdd} 0.377u 0 0.51u 0 0.511u {vd
 Rtk tk_s take 500
 .ic v(pin_ext)={v0}
 
-Xbuf vdd 0 vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref vdd cbuf
+* meter the reference core's pin and the first stage's feed-forward capacitor apart
+Vff pin_ext pin_ff 0
+Xgm vdd 0 vrefhi vreflo pin_ff top bot sel o1 ib_cbuf vdd cbuf_gm
+Xcore vdd 0 o1 top bot pin vdump ph take loop_rst sel ib_ref vdd refcore
 
 * Resolve the charge to 0.1 fC
 .option reltol=1e-4 abstol=1e-14 chgtol=1e-16
 
 .control
 set num_threads=1
-save v(pin_ext) i(vmeas)
+save v(pin_ext) i(vmeas) i(vff)
 
 * calibrate the start so that S_pin opens with the pin at 0.35 V, at three slopes
 let start = vector(3)
@@ -60,6 +62,13 @@ foreach r 145Meg 290k 145k
   meas tran vend find v(pin_ext) at=0.374u
   let q_fc = qdraw*1e15
   echo "point rsens=$r dump=0.35 rdump=100 q_fc=$&q_fc v_open=$&vend"
+  if k = 0
+    meas tran qff integ i(vff) from=0.255u to=0.45u
+    meas tran vfirst find v(pin_ext) at=0.255u
+    meas tran vlast find v(pin_ext) at=0.45u
+    let cpin_macro = qff/(vlast - vfirst)*1e12
+    echo "cpin_macro_pf = $&cpin_macro"
+  end
   let start[k] = vstart
   let k = k + 1
 end
