@@ -39,6 +39,19 @@ def inl_table(windows, offset, gain, full_scale_current):
     return rows
 
 
+def phase_means(windows):
+    """Mean count at each current over its windows, in the order the currents first appear."""
+    groups = {}
+    for current, count in windows:
+        groups.setdefault(current, []).append(count)
+    if not groups:
+        raise InlError("no windows to average")
+    sizes = {len(counts) for counts in groups.values()}
+    if len(sizes) != 1:
+        raise InlError(f"the currents have unequal numbers of windows ({sorted(sizes)})")
+    return [(current, sum(counts) / len(counts)) for current, counts in groups.items()]
+
+
 def worst(rows):
     """Row with the largest error magnitude."""
     if not rows:

@@ -29,7 +29,7 @@ def jobs_for(cpin):
 
 
 def judge(records, cpin, workdir):
-    """INL of one pin capacitance from its run, written out for the datasheet."""
+    """Worst window and worst phase average of one pin capacitance, written out for the datasheet."""
     trim_low = [r["count"] for r in records[:TRIM_WINDOWS]]
     trim_high = [r["count"] for r in records[TRIM_WINDOWS:2 * TRIM_WINDOWS]]
     offset, gain = inl.trim(trim_low, trim_high, CURRENTS[0], CURRENTS[-1])
@@ -40,7 +40,8 @@ def judge(records, cpin, workdir):
         handle.write("current_a,count,trimmed_count,error_pct_fs\n")
         for current, count, expected, error in rows:
             handle.write(f"{current:.6e},{count},{expected:.4f},{error:.5f}\n")
-    return abs(inl.worst(rows)[3])
+    averaged = inl.inl_table(inl.phase_means(windows), offset, gain, CURRENTS[-1])
+    return abs(inl.worst(rows)[3]), abs(inl.worst(averaged)[3])
 
 
 def main():
@@ -48,11 +49,12 @@ def main():
         workdir, header, netlist = extract.corner_environment()
         params_path = extract.save_parameters(workdir, extract.extract(workdir, header, netlist))
 
-        results = {}
+        results, averages = {}, {}
         for cpin in PIN_CAPACITANCES:
             records = loop.run(params_path, jobs_for(cpin), workdir, f"inl_{cpin * 1e12:.0f}pf")
-            results[cpin] = judge(records, cpin, workdir)
-            print(f"model_inl: {cpin * 1e12:.0f} pF gives {results[cpin]:.4f} %FS", flush=True)
+            results[cpin], averages[cpin] = judge(records, cpin, workdir)
+            print(f"model_inl: {cpin * 1e12:.0f} pF gives {results[cpin]:.4f} %FS, "
+                  f"{averages[cpin]:.4f} %FS averaged over the phases", flush=True)
     except (extract.ExtractionError, loop.ModelError, inl.InlError, OSError) as error:
         print(f"model_inl: {error}", file=sys.stderr)
         return 1
@@ -70,6 +72,9 @@ def main():
     for cpin, value in results.items():
         print(f"inl_{cpin * 1e12:.0f}pf_pct = {value:.4f}")
     print(f"inl_pct = {max(results.values()):.4f}")
+    for cpin, value in averages.items():
+        print(f"inl_avg_{cpin * 1e12:.0f}pf_pct = {value:.4f}")
+    print(f"inl_avg_pct = {max(averages.values()):.4f}")
     return 0
 
 

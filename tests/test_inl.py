@@ -104,14 +104,31 @@ class WorstTest(unittest.TestCase):
             inl.worst([])
 
 
-def records_for(jobs, peak):
-    """Model records whose counts follow the bowed line, dithered by half a count in the trim windows."""
+class PhaseMeansTest(unittest.TestCase):
+    def test_known_means_in_first_order(self):
+        windows = [(2e-6, 10), (1e-6, 4), (2e-6, 14), (1e-6, 6)]
+        self.assertEqual(inl.phase_means(windows), [(2e-6, 12.0), (1e-6, 5.0)])
+
+    def test_unequal_groups_fail(self):
+        with self.assertRaisesRegex(inl.InlError, "unequal"):
+            inl.phase_means([(1e-6, 4), (1e-6, 6), (2e-6, 10)])
+
+    def test_empty_fails(self):
+        with self.assertRaises(inl.InlError):
+            inl.phase_means([])
+
+
+def records_for(jobs, peak, dither=0.0):
+    """Model records whose counts follow the bowed line, dithered by half a count in the trim windows
+    and by dither counts, alternating in sign, in the sweep windows."""
     records = []
     for index, (cpin, rsens, window, seed) in enumerate(jobs):
         current = (model_inl.extract.VSENSOR - model_inl.extract.VREFLO) / rsens
         count = bowed(current, peak)
         if index < 2 * model_inl.TRIM_WINDOWS:
             count += 0.5 if index % 2 else -0.5
+        else:
+            count += dither if index % 2 else -dither
         records.append({"cpin": cpin, "rsens": rsens, "window": window, "seed": seed, "count": count})
     return records
 
@@ -140,7 +157,9 @@ class JudgeTest(unittest.TestCase):
 
     def test_known_bow(self):
         records = records_for(model_inl.jobs_for(20e-12), 6.0)
-        self.assertAlmostEqual(model_inl.judge(records, 20e-12, self.workdir) / expected_inl(6.0), 1.0, places=9)
+        worst, averaged = model_inl.judge(records, 20e-12, self.workdir)
+        self.assertAlmostEqual(worst / expected_inl(6.0), 1.0, places=9)
+        self.assertAlmostEqual(averaged / expected_inl(6.0), 1.0, places=9)
 
         # check the table written for the datasheet
         lines = (self.workdir / "inl_20pf.csv").read_text().splitlines()
@@ -151,7 +170,17 @@ class JudgeTest(unittest.TestCase):
 
     def test_negative_bow_gives_magnitude(self):
         records = records_for(model_inl.jobs_for(20e-12), -6.0)
-        self.assertAlmostEqual(model_inl.judge(records, 20e-12, self.workdir) / expected_inl(6.0), 1.0, places=9)
+        worst, averaged = model_inl.judge(records, 20e-12, self.workdir)
+        self.assertAlmostEqual(worst / expected_inl(6.0), 1.0, places=9)
+        self.assertAlmostEqual(averaged / expected_inl(6.0), 1.0, places=9)
+
+    def test_phase_dither_leaves_the_average(self):
+        # Two counts of dither, alternating over the eight phases of each current, average to zero.
+        records = records_for(model_inl.jobs_for(20e-12), 6.0, dither=2.0)
+        worst, averaged = model_inl.judge(records, 20e-12, self.workdir)
+        full_scale = OFFSET + GAIN * HIGH
+        self.assertGreater(worst, expected_inl(6.0) + 1.5 / full_scale * 100.0)
+        self.assertAlmostEqual(averaged / expected_inl(6.0), 1.0, places=9)
 
     def test_swapped_trim_ends_fail(self):
         records = records_for(model_inl.jobs_for(20e-12), 6.0)
@@ -191,6 +220,7 @@ class WorstCapacitanceTest(unittest.TestCase):
                 code, output, _ = self.run_main(peaks)
                 self.assertEqual(code, 0)
                 self.assertIn(f"inl_pct = {expected_inl(6.0):.4f}\n", output)
+                self.assertIn(f"inl_avg_pct = {expected_inl(6.0):.4f}\n", output)
                 self.assertIn(f"inl_20pf_pct = {expected_inl(values[1]):.4f}\n", output)
 
     def test_model_failure_exits_nonzero(self):
