@@ -8,6 +8,7 @@ module logic_bench;
   localparam int RELEASE = 32;
   localparam int SYNC = 2;
   localparam int MASK = 131071;
+  localparam int ENDS = 64;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -54,6 +55,7 @@ module logic_bench;
   int ref_age = 0;
   int ref_cycle = 0;
   int ref_tally = 0;
+  int ref_length = 0;
   bit ref_ready = 0;
   bit ref_window_seen = 0;
 
@@ -72,6 +74,8 @@ module logic_bench;
   int sequence_errors, done_errors, ready_errors, count_wake_errors, count_changes;
   int windows_seen, total_count, total_expected;
   int dones_total = 0;
+  int end_edge[0:ENDS-1];
+  int end_count[0:ENDS-1];
 
   // Print one comparison and count it
   task automatic check(input string what, input string expected, input string seen, input bit pass);
@@ -110,34 +114,59 @@ module logic_bench;
     total_count = 0;
     total_expected = 0;
     ref_window_seen = 0;
+    for (int i = 0; i < ENDS; i++) begin
+      end_edge[i] = -1;
+      end_count[i] = -1;
+    end
   endtask
 
   // Compare a finished window with the model's draws
-  task automatic check_window(input bit expected_here, input int reference);
+  task automatic check_window(input bit expected_here, input int reference, input int length);
     int expected, slot_end, slot_start;
     // take the draws of the last window's cycles where the reference ended no window
     if (expected_here) expected = reference;
     else begin
       slot_end = (edge_index - 1) & MASK;
-      slot_start = (edge_index - 1 - int'(window)) & MASK;
+      slot_start = (edge_index - 1 - length) & MASK;
       expected = draws_at[slot_end] - draws_at[slot_start];
+    end
+    if (windows_seen < ENDS) begin
+      end_edge[windows_seen] = edge_index;
+      end_count[windows_seen] = count;
     end
     windows_seen = windows_seen + 1;
     total_count = total_count + count;
     total_expected = total_expected + expected;
-    check($sformatf("%s window %0d (%0d cycles at %.2f uA, %.0f pF)", label, windows_seen, window, sensor_ua(),
+    check($sformatf("%s window %0d (%0d cycles at %.2f uA, %.0f pF)", label, windows_seen, length, sensor_ua(),
                     front_end.cpin * 1e12),
           $sformatf("%0d draws (within 1)", expected), $sformatf("count %0d", count),
           !$isunknown(count) && int'(count) - expected <= 1 && expected - int'(count) <= 1);
     if (saturating)
       check($sformatf("%s window %0d at a saturating current", label, windows_seen),
-            $sformatf("count %0d, every edge drawing", window),
-            $sformatf("count %0d, %0d draws", count, expected), count === window && expected == window);
+            $sformatf("count %0d, every edge drawing", length),
+            $sformatf("count %0d, %0d draws", count, expected), count === length && expected == length);
+  endtask
+
+  // Check the length and count of a window from the done pulses on either side
+  task automatic check_length(input int number, input int cycles);
+    int spacing, expected;
+    if (end_edge[number - 2] < 0 || end_edge[number - 1] < 0)
+      check($sformatf("%s window %0d length", label, number), $sformatf("%0d cycles", cycles),
+            $sformatf("no done pulse at window %0d or %0d", number - 1, number), 0);
+    else begin
+      spacing = end_edge[number - 1] - end_edge[number - 2];
+      expected = draws_at[(end_edge[number - 1] - 1) & MASK] - draws_at[(end_edge[number - 1] - 1 - cycles) & MASK];
+      check($sformatf("%s window %0d length", label, number), $sformatf("%0d cycles", cycles),
+            $sformatf("%0d", spacing), spacing == cycles);
+      check($sformatf("%s window %0d count", label, number), $sformatf("%0d draws over %0d cycles (within 1)",
+            expected, cycles), $sformatf("count %0d", end_count[number - 1]),
+            end_count[number - 1] - expected <= 1 && expected - end_count[number - 1] <= 1);
+    end
   endtask
 
   // Record each rising clock edge after the outputs settle
   always @(posedge clk) begin : record
-    int slot, previous, older, age_before, decision, reference;
+    int slot, previous, older, age_before, decision, reference, length;
     bit expect_bias, expect_hold, expect_ph, converting, expect_done;
     #1;
     edge_index = edge_index + 1;
@@ -163,23 +192,29 @@ module logic_bench;
     converting = age_before >= HOLD + RELEASE + 1;
 
     // step the reference counter on the decision of the previous phase edge
+    // The length is taken from window at each window start only. A length of 0 holds the counter, and window is
+    // taken again on every edge until it is non-zero.
     decision = draws_at[previous] - draws_at[older];
     expect_done = 0;
     reference = 0;
+    length = ref_length;
     if (!converting) begin
       ref_cycle = 0;
       ref_tally = 0;
       ref_ready = 0;
-    end else if (window != 0) begin
+      ref_length = window;
+    end else if (ref_length == 0) ref_length = window;
+    else begin
       ref_cycle = ref_cycle + 1;
       if (decision > 0 && ref_tally < 65535) ref_tally = ref_tally + 1;
-      if (ref_cycle == window) begin
+      if (ref_cycle == ref_length) begin
         expect_done = 1;
         reference = ref_tally;
         ref_cycle = 0;
         ref_tally = 0;
         ref_ready = 1;
         ref_window_seen = 1;
+        ref_length = window;
       end
     end
 
@@ -228,9 +263,9 @@ module logic_bench;
         dones_total = dones_total + 1;
         if (first_done_edge < 0) begin
           first_done_edge = edge_index;
-          first_done_window = window;
+          first_done_window = length;
         end
-        check_window(expect_done, reference);
+        check_window(expect_done, reference, length);
       end
     end
     en_seen = en;
@@ -406,7 +441,28 @@ module logic_bench;
     repeat (30) @(posedge clk);
     power_down(40);
 
-    // Hold the counter with window 0 from wake, then in a window
+    // Shorten and lengthen the window in a window
+    wake("length change", 362.5e3, 20e-12, 200, 0);
+    wait_windows(1, 2000);
+    repeat (150) @(posedge clk);
+    @(negedge clk);
+    window = 16'd50;
+    $display("logic_bench: %s: window 200 to 50 after 150 cycles of window %0d", label, windows_seen + 1);
+    wait_windows(3, 2000);
+    check_length(2, 200);
+    check_length(3, 50);
+    repeat (20) @(posedge clk);
+    @(negedge clk);
+    window = 16'd120;
+    $display("logic_bench: %s: window 50 to 120 after 20 cycles of window %0d", label, windows_seen + 1);
+    wait_windows(6, 2000);
+    check_length(4, 50);
+    check_length(5, 120);
+    check_length(6, 120);
+    repeat (10) @(posedge clk);
+    power_down(40);
+
+    // Hold the counter with window 0 from wake, then from the end of a window
     wake("window 0", 483.3e3, 20e-12, 0, 0);
     repeat (150) @(posedge clk);
     #2;
@@ -419,20 +475,23 @@ module logic_bench;
     repeat (20) @(posedge clk);
     @(negedge clk);
     window = 16'd0;
+    $display("logic_bench: %s: window 64 to 0 after 20 cycles of window %0d", label, windows_seen + 1);
+    wait_windows(3, 100);
+    check_length(3, 64);
     dones_before = dones_total;
     count_before = count;
     ready_before = ready;
     changes_before = count_changes;
     repeat (300) @(posedge clk);
     #2;
-    check("window 0 in a window", $sformatf("no done, count %0d held, ready %b held", count_before, ready_before),
-          $sformatf("%0d done, count %0d, ready %b, %0d count changes", dones_total - dones_before, count, ready,
-                    count_changes - changes_before),
+    check("window 0 in a window", $sformatf("that window ends, then no done, count %0d held, ready %b held",
+          count_before, ready_before), $sformatf("%0d done, count %0d, ready %b, %0d count changes",
+          dones_total - dones_before, count, ready, count_changes - changes_before),
           dones_total == dones_before && count === count_before && ready === ready_before &&
           count_changes == changes_before);
     @(negedge clk);
     window = 16'd64;
-    wait_windows(5, 2000);
+    wait_windows(6, 2000);
     repeat (10) @(posedge clk);
     power_down(40);
 

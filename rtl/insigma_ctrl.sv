@@ -29,7 +29,7 @@ module insigma_ctrl #(
   logic [1:0] en_sync;
   logic enabled;
   logic [5:0] wake_timer, timer_next;
-  logic [15:0] cycle;
+  logic [15:0] remaining;
   logic [15:0] tally;
   logic phase_enable;
 
@@ -86,9 +86,11 @@ module insigma_ctrl #(
 
   // Count decisions over each window
   // The decision of one phase edge is sampled at the next clock edge, after the comparator has resolved.
+  // window is loaded only at a window start, so a change takes effect from the next window. A 0 loaded there
+  // holds the counter, and window is then loaded again on every edge until it is non-zero.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      cycle <= '0;
+      remaining <= '0;
       tally <= '0;
       count <= '0;
       done  <= 1'b0;
@@ -96,21 +98,21 @@ module insigma_ctrl #(
     end else begin
       done <= 1'b0;
       if (state != CONVERT) begin
-        cycle <= '0;
+        remaining <= window;
         tally <= '0;
         if (state == HOLD) count <= '0;
         ready <= 1'b0;
-      end else if (window != 0) begin
-        if (cycle == window - 1'b1) begin
-          count <= tally + {15'd0, dec & ~&tally};
-          done  <= 1'b1;
-          ready <= 1'b1;
-          cycle <= '0;
-          tally <= '0;
-        end else begin
-          cycle <= cycle + 1'b1;
-          if (dec && !(&tally)) tally <= tally + 1'b1;
-        end
+      end else if (remaining == 0) begin
+        remaining <= window;
+      end else if (remaining == 1) begin
+        count <= tally + {15'd0, dec & ~&tally};
+        done  <= 1'b1;
+        ready <= 1'b1;
+        remaining <= window;
+        tally <= '0;
+      end else begin
+        remaining <= remaining - 1'b1;
+        if (dec && !(&tally)) tally <= tally + 1'b1;
       end
     end
 
