@@ -64,6 +64,16 @@ review-r0 review-r5: all
 review-r3: all
 	$(SIGNOFF) sim $(CONFIG) loop_pin --corner $(CORNER) --samples 0 --at rdump=1k
 
+# transistor loop against the model over 1 ms windows at 10 pF, outside CI (make inl-transistors INL_WINDOW=256)
+# Each current's loop takes about an hour of one core at 4000 cycles, and all of them run at once.
+INL_WINDOW ?= 4000
+INL_CURRENTS ?= 10n 1.25u 2.5u 5u
+
+.PHONY: inl-transistors
+inl-transistors: all
+	INL_WINDOW=$(INL_WINDOW) INL_CURRENTS="$(INL_CURRENTS)" \
+		$(SIGNOFF) sim sweeps/inl_transistors.toml inl_transistors --corner $(CORNER) --samples 0
+
 clean:
 	rm -rf $(BUILD)
 
@@ -71,12 +81,43 @@ clean:
 CROSSING_BENCHES := v2i_ac v2i_start buffer_ac buffer_op qref_slope integ_gm \
 	cmp_delay steer_charge rz_charge
 CROSSING_CORNERS := ss_cold ff_hot_1v62 ss_hot_rclow ff_cold_rchigh ff_hot_rchigh
+CROSSING_CONFIG := sweeps/crossings.toml
+CROSSING_TABLE := doc/crossings_table.rst
 
+# Each run gets its own --out folder, because signoff empties its run folder on every call.
+# signoff sim exits 1 for a missed row and for a run without a figure, and its table records both,
+# so only a higher exit status or a missing table.md stops the target.
 .PHONY: crossings
 crossings: all
-	python3 sweeps/crossings.py --signoff "$(SIGNOFF)" --out $(BUILD)/crossings \
-		--benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)" \
-		--table doc/crossings_table.rst
+# run each bench at each crossing
+	@mkdir -p $(BUILD)/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		for corner in $(CROSSING_CORNERS); do \
+			run=$(BUILD)/crossings/$$bench.$$corner; \
+			echo "crossings: $$bench at $$corner"; \
+			rm -rf $$run; \
+			status=0; \
+			$(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 --out $$run \
+				>$$run.log 2>&1 || status=$$?; \
+			cat $$run.log; \
+			if [ $$status -gt 1 ] || [ ! -f $$run/spec/table.md ]; then \
+				echo "crossings: $$bench at $$corner did not run (exit $$status), see $$run.log"; \
+				exit 1; \
+			fi; \
+			echo "crossings: $$bench at $$corner exit $$status, table in $$run/spec/table.md"; \
+		done; \
+	done
+# collect the tables
+	@{ printf '.. Written by make crossings. Do not edit.\n\n'; \
+		printf 'These are the tables of ``signoff sim %s BENCH --corner CORNER --samples 0``, ' $(CROSSING_CONFIG); \
+		printf 'written by ``make crossings`` at commit %s.\n' "$$(git describe --always --dirty)"; \
+		for bench in $(CROSSING_BENCHES); do \
+			for corner in $(CROSSING_CORNERS); do \
+				printf '\n``%s`` at ``%s``::\n\n' $$bench $$corner; \
+				sed 's/^/   /' $(BUILD)/crossings/$$bench.$$corner/spec/table.md; \
+			done; \
+		done; } >$(CROSSING_TABLE)
+	@echo "crossings: tables collected in $(CROSSING_TABLE)"
 
 # run the controller through the OpenROAD flow
 .PHONY: flow

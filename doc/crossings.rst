@@ -65,49 +65,80 @@ Run every block bench at every crossing with::
    make crossings
 
 The target first builds ``all``, because sign-off simulates the drawn
-reference core. It then calls ``sweeps/crossings.py``, which runs
-``signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples 0`` for
-the benches ``v2i_ac``, ``v2i_start``, ``buffer_ac``, ``buffer_op``,
-``qref_slope``, ``integ_gm``, ``cmp_delay``, ``steer_charge`` and
-``rz_charge``, one at a time. The 45 runs take about 9 min. The top-level
-benches are left out because each takes minutes.
+reference core. It then runs::
 
-Each run leaves its output in ``build/crossings/BENCH.CORNER.log`` and a copy
-of its deck, cells and ngspice log in ``build/crossings/runs/``, because
-signoff empties its own run folder on every call. The script then checks that
-every deck loads the corner's transistor and R and C parameters and sets its
-supply and temperature, and it writes ``doc/crossings_table.rst``.
+   signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples 0
 
-A missed row is recorded in the table and does not stop the target. The
-target fails if a run ends with an error, prints no figure for one of its
-rows, or ran at another corner than the one asked. Use the table only if the
-target passed.
+for each bench in ``CROSSING_BENCHES`` at each crossing in
+``CROSSING_CORNERS``, one ngspice at a time. The benches are ``v2i_ac``,
+``v2i_start``, ``buffer_ac``, ``buffer_op``, ``qref_slope``, ``integ_gm``,
+``cmp_delay``, ``steer_charge`` and ``rz_charge``. The 45 runs take about
+9 min. The top-level benches are left out because each takes minutes.
 
-Note that the row ``v2i_startup`` carries its own temperatures (-40 and
-85 C), so ``v2i_start`` runs at both at every crossing and the table gives the
-worse of the two. Mismatch rows are not run (``--samples 0``).
+You can narrow the runs on the command line. Set ``CROSSING_TABLE`` as well,
+so that a partial run does not replace the collected tables::
 
-Results
+   make crossings CROSSING_BENCHES=cmp_delay CROSSING_CORNERS="ss_cold ff_hot_rchigh" \
+       CROSSING_TABLE=build/crossings/table.rst
+
+Records
 -------
 
-.. include:: crossings_table.rst
+The record of each run is the table that signoff itself writes,
+``spec/table.md`` in the run's folder. signoff empties its run folder on every
+call, so each run is given a folder of its own with ``--out``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``build/crossings/BENCH.CORNER/spec/table.md``
+     - signoff's table of the run, with each row's limit, worst figure, where
+       it was found and its status
+   * - ``build/crossings/BENCH.CORNER/spec/values.csv``
+     - every figure behind the table
+   * - ``build/crossings/BENCH.CORNER/spec/BENCH/``
+     - the deck, cells and ngspice log of each simulation
+   * - ``build/crossings/BENCH.CORNER.log``
+     - what ``signoff sim`` printed
+   * - ``doc/crossings_table.rst``
+     - every ``table.md`` of the last full run, in bench and crossing order
+
+Once every run has left its table, the target copies the tables unchanged into
+``doc/crossings_table.rst`` under a line that names the command and the
+commit. Commit that file only as a full ``make crossings`` wrote it.
+
+A status that ends in "on the schematic" means that the bench simulated the
+cell from its schematic because the cell has no layout yet.
+
+Missed rows and failed runs
+---------------------------
+
+``signoff sim`` exits with 0 when every row is met and with 1 when a row is
+missed. The target goes on in both cases, because a missed row is a finding
+and not a build failure. Enter every missed row in ``signoff/pending`` with
+its figure until it is mended.
+
+Note that ``signoff sim`` also exits with 1 when a simulation gives no figure
+(an ngspice error, for example). Its row then reads "not measured" in the
+table, and the reason is in the run's log. Read the status column of every
+table before you use the figures.
+
+The target stops with an error when signoff cannot run at all or leaves no
+``table.md``. An unknown bench or crossing and a configuration that cannot be
+read give exit status 2.
 
 Reading the figures
 -------------------
 
-``qref_slope`` misses at ``ff_hot_rchigh``, the only row missed. That crossing
-combines the largest Cref (high capacitors) with the slowest charge buffer
-(fast devices at 85 C), so the buffer lags the ramping pin most there. The
-miss is listed in ``signoff/pending`` with its figure and is not mended yet.
-
-``ff_cold_rchigh`` gives the charge buffer its lowest phase margin. High
-resistors lower the zero of ``XRZ`` and ``XCC`` and fast transistors raise the
-loop gain, so the crossover moves up. ``qref_slope`` is highest at the two
-crossings with high capacitors, where ``Cref`` is largest.
+The row ``v2i_startup`` carries its own temperatures (-40 and 85 C), so
+``v2i_start`` runs at both at every crossing. Its table gives the worst of the
+two and where it was found. Mismatch rows are not run (``--samples 0``).
 
 ``qref_slope`` takes the difference of two draws of about 1.8 pC and is held
-to 4 fC, so its figure depends on the solver tolerances. At ``ff_cold_rchigh``
-the default ``reltol`` of 1e-3 once gave 4.95 fC where 1e-5 gave 3.55 fC,
-which is why the deck runs at ``reltol=1e-4``. On the drawn core the same
-crossing gives 3.52, 3.43 and 3.39 fC at 1e-3, 1e-4 and 1e-5, so read a change
-of less than about 0.1 fC between runs as solver noise.
+to 4 fC, so its figure depends on the solver tolerances, which is why the
+deck runs at ``reltol=1e-4`` (see ``doc/failures.rst``). On the drawn core
+the crossing ``ff_cold_rchigh`` gave 3.52, 3.43 and 3.39 fC at ``reltol`` of
+1e-3, 1e-4 and 1e-5. Read a change of less than about 0.1 fC between runs as
+solver noise.
