@@ -72,8 +72,8 @@ reference core. It then runs::
 for each bench in ``CROSSING_BENCHES`` at each crossing in
 ``CROSSING_CORNERS``, one ngspice at a time. The benches are ``v2i_ac``,
 ``v2i_start``, ``buffer_ac``, ``buffer_op``, ``qref_slope``, ``integ_gm``,
-``cmp_delay``, ``steer_charge`` and ``rz_charge``. The 45 runs take about
-9 min. The top-level benches are left out because each takes minutes.
+``cmp_delay``, ``steer_charge`` and ``rz_charge``. The 45 runs took
+10 min at 478c316, on a machine that was running other simulations. The top-level benches are left out because each takes minutes.
 
 You can narrow the runs on the command line. Set ``CROSSING_TABLE`` as well,
 so that a partial run does not replace the collected tables::
@@ -109,8 +109,9 @@ Once every run has left its table, the target copies the tables unchanged into
 ``doc/crossings_table.rst`` under a line that names the command and the
 commit. Commit that file only as a full ``make crossings`` wrote it.
 
-A status that ends in "on the schematic" means that the bench simulated the
-cell from its schematic because the cell has no layout yet.
+signoff ends every status with "on the schematic", because every block but
+``refcore`` is simulated from its schematic. The ``cells.spice`` of each run
+holds ``refcore`` as Magic extracted it.
 
 Missed rows and failed runs
 ---------------------------
@@ -129,6 +130,44 @@ The target stops with an error when signoff cannot run at all or leaves no
 ``table.md``. An unknown bench or crossing and a configuration that cannot be
 read give exit status 2.
 
+Results
+-------
+
+The full ``make crossings`` at commit 478c316 on 2026-12-23 met all 50 rows
+of the 45 runs (``doc/crossings_table.rst``). The figures that moved with the
+ramp feed-forward of the charge buffer are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ``qref_slope``, fC (4 max)
+     - ``buffer_restore``, uV (100 max)
+     - ``buffer_phase_margin``, deg (55 min)
+   * - ``ss_cold``
+     - 0.625
+     - 8.24
+     - 73.0
+   * - ``ff_hot_1v62``
+     - 0.880
+     - 31.0
+     - 71.3
+   * - ``ss_hot_rclow``
+     - 0.813
+     - 9.88
+     - 68.9
+   * - ``ff_cold_rchigh``
+     - 0.777
+     - 19.0
+     - 72.9
+   * - ``ff_hot_rchigh``
+     - 1.096
+     - 15.4
+     - 78.1
+
+Before the feed-forward (``make crossings`` at 88e97f8), ``qref_slope`` at
+``ff_hot_rchigh`` was 5.27 fC and missed its 4 fC.
+
 Reading the figures
 -------------------
 
@@ -139,6 +178,6 @@ two and where it was found. Mismatch rows are not run (``--samples 0``).
 ``qref_slope`` takes the difference of two draws of about 1.8 pC and is held
 to 4 fC, so its figure depends on the solver tolerances, which is why the
 deck runs at ``reltol=1e-4`` (see ``doc/failures.rst``). On the drawn core
-the crossing ``ff_cold_rchigh`` gave 3.52, 3.43 and 3.39 fC at ``reltol`` of
-1e-3, 1e-4 and 1e-5. Read a change of less than about 0.1 fC between runs as
+before the feed-forward, the crossing ``ff_cold_rchigh`` gave 3.52, 3.43 and
+3.39 fC at ``reltol`` of 1e-3, 1e-4 and 1e-5. Read a change of less than about 0.1 fC between runs as
 solver noise.

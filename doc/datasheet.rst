@@ -100,11 +100,13 @@ The clock should have edges of about 1 ns. The benches drive it through 100
 Ohm. ``en`` and ``rst_n`` are asynchronous. ``en`` is synchronised inside the
 controller, and ``rst_n`` clears every register at once.
 
-``window`` is compared with the cycle counter on every clock edge, so change
-it only while ``en`` is low. A new length takes effect in the window that is
-running, and one below the cycles already counted makes that window run on
-until the counter wraps at 65536. A window of 0 holds the counter: ``count``
-keeps its value and no ``done`` follows. A count above 65535 saturates.
+``window`` is taken at the start of each window, so you can change it while
+converting. The window in progress ends at the length it started with, and
+the new length applies from the next window. A ``window`` of 0 taken at a
+window's start holds the counter: ``count`` keeps its value and no ``done``
+follows until ``window`` is set to a non-zero length again, which starts a
+new window at the next clock edge without a new wake. A count above 65535
+saturates.
 
 Operation
 ---------

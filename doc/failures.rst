@@ -269,5 +269,47 @@ sample 6 (limit 100). 1.25 times gave 104.3 uV at ff_hot and 100.4 uV on
 sample 6.
 Cause: more current in the folded branch lowers the first stage's output
 resistance, and the static step error at ff_hot grows with it.
-Fix: none. The tails stay at 27 uA, and ``inl`` stands in ``signoff/pending``
-(see R10 of the design review).
+Fix: none then. The tails stay at 27 uA, and the lag was later cancelled by a
+change of topology (the feed-forward below, R10 of the design review).
+
+Ramp feed-forward taken from the top plate
+------------------------------------------
+Seen: a capacitor from the top plate into the mirror side of the first stage
+cut the charge difference at the 10 pF full-scale slope from 6.64 to 4.38 fC
+at 0.35 pF, and the lag at the end of phase 2 from 1.29 to 0.25 mV. These are
+block runs of the ``qref_slope`` deck with 145 kOhm into 20 pF, on copies of
+the tt netlist of ``signoff sim`` with the capacitor added.
+Cause: most of what was left is the capacitor itself. It sits on the top
+plate, is charged to the pin at every draw and returns that charge to
+``vdump``, so the charge per decision follows the pin voltage at S_pin
+opening, the sharing term that R7 shows to cost 0.4 %FS at 300 fF.
+Fix: the capacitor ``XCFF`` hangs on the pin in both phases, and only its other
+plate is switched, into the mirror side while S_pin is closed and into a dummy
+fold while it is open (``analog/cbuf_gm.spice``).
+
+Feed-forward capacitor loading one side of the fold
+---------------------------------------------------
+Seen: with ``XCFF`` switched between the pin and the mirror side,
+``buffer_restore`` rose from 12.9, 0.5 and 85.1 uV to 23.7, 61.6 and
+49.0 uV at tt, ss_cold and ff_hot, and phase 2 settled with a tail of about
+30 ns (block runs of ``buffer_op`` on copies of the corner netlists).
+Cause: the 0.4 V step at each phase edge kicks the NMOS cascode bias
+``vnc``, so ``fx`` and ``fy`` drift together while it recovers. ``XCFF`` loads
+only ``fx``, so the drift turns into a current into ``o1``. 1 pF on ``vnc``
+made it worse (26.7 to 70.1 uV), and a matched capacitor on ``fy`` through
+2 um switches fixed the restore (2.7 to 74.5 uV) but lowered the fold pole
+on the output side, with 48.8 deg of phase-2 margin at ss_cold.
+Fix: ``XCBAL`` loads ``fy`` as ``XCFF`` loads ``fx``, and 20 kOhm in series with
+each hides both from the fold above about 20 MHz. The restore is 2.9, 5.8 and
+74.7 uV and the phase-2 margin at least 78.9 deg in the same block runs.
+
+Charge per decision metered with the pin's own capacitance
+----------------------------------------------------------
+Seen: with ``XCFF`` on the pin, a block run of the ``qref_slope`` deck with
+145 kOhm into 20 pF, metered at the macro's pin, gave 43.4 fC between the two
+slopes at tt.
+Cause: the meter also took the charge of ``XCFF`` as the sensor ramps the pin,
+which is part of the pin capacitance and no charge per decision.
+Fix: ``benches/qref_slope.sp`` and ``model/decks/qref.sp`` meter the reference
+core's pin alone. ``qref.sp`` meters ``cbuf_gm``'s pin apart and gives the model
+the macro's own pin capacitance, ``cpin_macro_pf`` (0.433 pF at tt).

@@ -19,6 +19,7 @@ Every analog block exists as hand-written transistors, and the reference core (`
   Cref bottom <-- refcore output stage          cmp vs vrefhi |    node n --R-- vret
      ^                                            | take (RZ) |      ^
   cbuf_gm: pair A (bottom, sel), pair B (top, vreflo)         |      | sink 3.6 uA
+     ^     XCFF 0.43 pF: pin --> mirror side (dummy fold in phase 1)
      ^                                            +--> refcore switches, steer
   v2i: I = vreflo / Rref --> 5 uA bias per block  dec --> controller counter
 ```
@@ -27,9 +28,9 @@ The controller (`rtl/insigma_ctrl.sv`) drives the phase clock `ph` through a clo
 
 ## Operation
 
-On each rising edge of `ph` the comparator latches `vint` against `vrefhi`. Its `take` output rises only when the latch has resolved to 1 and is cleared while `ph` is low, so no switch ever acts on an old decision. While `take` is high, Cref's top plate is on the pin, the buffer moves its bottom plate until the voltage across Cref is 0 V, and Qref leaves the pin whatever the pin voltage is. The steering sink pulls 3.6 uA from node n for the same time. While `ph` is low the top plate returns to `vdump` and the buffer restores 0.4 V across Cref.
+On each rising edge of `ph` the comparator latches `vint` against `vrefhi`. Its `take` output rises only when the latch has resolved to 1 and is cleared while `ph` is low, so no switch ever acts on an old decision. While `take` is high, Cref's top plate is on the pin, the buffer moves its bottom plate until the voltage across Cref is 0 V, and Qref leaves the pin whatever the pin voltage is. The pin keeps ramping at I/Cpin while S_pin is closed, and the bottom plate must follow it. A capacitor in `cbuf_gm`, `XCFF`, hangs on the pin and feeds the ramp's current into the mirror side of the first stage for exactly that time, which supplies the Miller current of the output stage, so the buffer follows the ramp without an input error and Qref does not rise with the current. While S_pin is open `XCFF` feeds a dummy fold, so it adds 0.43 pF to the pin and takes no charge per decision. A matched `XCBAL` loads the other side of the fold in the same phase, so the fold's common-mode settling after each phase edge does not reach the output. The steering sink pulls 3.6 uA from node n for the same time. While `ph` is low the top plate returns to `vdump` and the buffer restores 0.4 V across Cref.
 
-When `en` rises, the controller synchronises it over two clock cycles, turns the bias on and holds the loop for 24 cycles with `loop_rst` (pin precharged to `vdump`, `vint` and node n held, latches cleared). It then lets the loop run for 32 cycles and starts the first window 14.5 us after `en`. Windows of `window` cycles follow back to back. At the end of each, `count` takes the number of decisions and `done` pulses for one cycle. `ready` stays high while `count` holds a valid window. When `en` falls, a window in progress is abandoned, every pin switch opens and the bias turns off, so the pin floats to the sensor supply and no sensor current flows. Every block takes `bias_en` and pulls each gate that its bias sets to the off rail, so nothing is left floating in power-down. `window` = 0 holds the counter, and a count above 65535 saturates.
+When `en` rises, the controller synchronises it over two clock cycles, turns the bias on and holds the loop for 24 cycles with `loop_rst` (pin precharged to `vdump`, `vint` and node n held, latches cleared). It then lets the loop run for 32 cycles and starts the first window 14.5 us after `en`. Windows of `window` cycles follow back to back. At the end of each, `count` takes the number of decisions and `done` pulses for one cycle. `ready` stays high while `count` holds a valid window. When `en` falls, a window in progress is abandoned, every pin switch opens and the bias turns off, so the pin floats to the sensor supply and no sensor current flows. Every block takes `bias_en` and pulls each gate that its bias sets to the off rail, so nothing is left floating in power-down. `window` is taken at each window's start, so a new length takes effect from the next window and a window in progress always ends at the length it started with. A `window` of 0 taken at a window's start holds the counter until `window` is set again, and a count above 65535 saturates.
 
 ## Ports
 
@@ -138,13 +139,15 @@ The parameters come from block decks in `model/decks/` that `model/extract.py` r
 | `steer.sp` | `steer`, `v2i` | R and Cc at 100 kHz, charge per decision from the current out of `vret` |
 | `cmp.sp` | `cmp`, `v2i` | delay from `ph` to `take` at 10 mV |
 
-Two command benches use them. `model_agree` runs the transistor loop at 4.0 uA for 256 cycles (`model/decks/loop_4u.sp`) and the model on the same window, and prints `dn`, the model's count less the transistors'. `model_inl` runs 30 currents log-spaced from 10 nA to 5 uA, each at 8 seeded window phases (a pin shift at the end of the wake hold), trims the line through the means of 16 windows at 10 nA and at 5 uA, and prints the worst error in % of the full-scale count for Cpin of 10, 20 and 40 pF. Each bench simulates its own parameters, and both exit non-zero when a simulation fails.
+Two command benches use them. `model_agree` runs the transistor loop at 4.0 uA for 256 cycles (`model/decks/loop_4u.sp`) and the model on the same window, and prints `dn`, the model's count less the transistors'. `model_inl` runs 30 currents log-spaced from 10 nA to 5 uA, each at 8 seeded window phases (a pin shift at the end of the wake hold), trims the line through the means of 16 windows at 10 nA and at 5 uA, and prints the worst error in % of the full-scale count for Cpin of 10, 20 and 40 pF (`inl_pct`, the row). Beside it, `inl_avg_pct` is the INL of the phase-averaged transfer, the mean of the 8 windows at each current, which shows the bow without most of the quantization. Each bench simulates its own parameters, and both exit non-zero when a simulation fails. The model's pin is the off-chip capacitance, the 150 fF wire estimate and the macro's own pin capacitance (`cpin_macro`, mostly `XCFF`), which `qref.sp` meters apart from the draw.
+
+`make inl-transistors` compares the model with the transistors where `model_agreement` is too coarse. It runs the transistor loop with the extracted core at 10 pF over one 1 ms window (4000 cycles) at 10 nA, 1.25 uA, 2.5 uA and 5 uA, one ngspice run a core, and the model at the same currents, pin and window start, and prints each count difference (`sweeps/inl_transistors.toml`, `model/inl_transistors.py`, `model/decks/loop_long.sp`). A difference over 2 counts (0.06 %FS) is a model miss. The runs take about an hour of CPU each, so the target stays out of CI (results in R15 of `doc/design_review.rst`).
 
 ## Controller verification
 
 | Bench | What it does | Figure |
 |---|---|---|
-| `logic_bench` | Icarus testbench of the controller around the model: windows of 1 to 65535 cycles, each count against the model's own record of draws, `window` = 0, saturation at 65535, `en` falling in the hold, the settle phase and a window, one-cycle `done`, `ready`, and the first window 14.5 us after the first edge that sees `en` | `failures` |
+| `logic_bench` | Icarus testbench of the controller around the model: windows of 1 to 65535 cycles, each count against the model's own record of draws, `window` lowered (200 to 50) and raised (50 to 120) in the middle of a window, `window` = 0, saturation at 65535, `en` falling in the hold, the settle phase and a window, one-cycle `done`, `ready`, and the first window 14.5 us after the first edge that sees `en` | `failures` |
 | `logic_reset` | Icarus test that applies reset and every power-down and wake sequence and counts output bits that are x or z on every clock edge after reset | `x_outputs` |
 | `logic_flow` | the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast, a 5% derate and a hold margin (`flow/`), and the controller's leakage from the ff_100C_1v95 library | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `controller_leakage_nw` |
 
@@ -176,9 +179,9 @@ make loop_pin CORNER=ss_cold
 signoff sim signoff/insigma.toml model_inl --corner tt --samples 0
 ```
 
-The measurement tests cover the model's parameter fits (`model/extract.py`), the trim and INL (`model/inl.py`, `model/model_inl.py`), the parsing of model runs (`model/loop.py`), the worst-case picks and the decision check that the decks hand to `benches/pick.py`, and `sweeps/crossings.py`. Their inputs are in `tests/cases/`. The charge integrals, averages and sums that the decks compute with ngspice's own `meas` have no tests of their own.
+The measurement tests cover the model's parameter fits (`model/extract.py`), the trim and INL (`model/inl.py`, `model/model_inl.py`), the parsing of model runs (`model/loop.py`), the worst-case picks and the decision check that the decks hand to `benches/pick.py`, and the count decode and differences of `model/inl_transistors.py`. Their inputs are in `tests/cases/`. The charge integrals, averages and sums that the decks compute with ngspice's own `meas` have no tests of their own.
 
-The design-review runs are `make review-r0`, `review-r2`, `review-r3`, `review-r5`, `review-r6` and `review-r8`; `review-r0` and `review-r5` run the model bench `model_review`, which prints the pin average and swing at full scale and the first window's difference from the next three over 10, 20 and 40 pF and 0.5 to 5 uA. `make crossings` runs the block benches at five crossings of process, supply, temperature and passives outside CI and writes `doc/crossings_table.rst` (about 10 minutes, see `doc/crossings.rst`). `make plots` draws the datasheet's plots from the bench output of a sign-off run (`build/signoff/insigma/spec` by default), and `make layout-png` redraws `doc/refcore_layout.png` from the GDS. `make flow` runs the controller through the OpenROAD flow alone.
+The design-review runs are `make review-r0`, `review-r2`, `review-r3`, `review-r5`, `review-r6` and `review-r8`; `review-r0` and `review-r5` run the model bench `model_review`, which prints the pin average and swing at full scale and the first window's difference from the next three over 10, 20 and 40 pF and 0.5 to 5 uA. `make crossings` runs `signoff sim sweeps/crossings.toml BENCH --corner CROSSING --samples 0` for each block bench at five crossings of process, supply, temperature and passives outside CI, keeps signoff's own table of each run and collects them in `doc/crossings_table.rst` (see `doc/crossings.rst`). `make plots` draws the datasheet's plots from the bench output of a sign-off run (`build/signoff/insigma/spec` by default), and `make layout-png` redraws `doc/refcore_layout.png` from the GDS. `make flow` runs the controller through the OpenROAD flow alone.
 
 ## Layout of the repository
 
@@ -191,7 +194,7 @@ The design-review runs are `make review-r0`, `review-r2`, `review-r3`, `review-r
 | `model/` | the real-number front-end model, its run harness, the parameter decks and scripts, `model_agree` and `model_inl` |
 | `flow/` | the controller's OpenROAD flow configuration, constraints and script |
 | `signoff/` | sign-off configurations (`insigma.toml`, `refcore.toml`), the copies of the locked limits, `pending` |
-| `sweeps/` | the corner crossings, run outside CI |
+| `sweeps/` | configurations of the runs outside CI: the corner crossings and the transistor loop over 1 ms |
 | `tests/` | tests of the measurement code, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet and its plots (`plots.py`), design review, design failures, corner crossings, the picture of the drawn core |
 
