@@ -25,7 +25,8 @@ Pins
      - Function
    * - ``pin``
      - analog
-     - sensor connection, 10 to 40 pF to ground off chip
+     - sensor connection, 10 to 40 pF to ground off chip, to which the
+       macro adds 0.38 to 0.48 pF of its own
    * - ``vrefhi``
      - analog in
      - 0.75 V, upper reference and comparator threshold
@@ -135,8 +136,8 @@ Qref's corner spread (1432 to 1818 fC over the corners) and the offsets.
 Electrical characteristics
 --------------------------
 
-The figures come from ``.ci/run`` on a clean clone of commit 6d6bfe2
-(``signoff run signoff/insigma.toml``). The corners are tt (1.8 V, 25 C),
+The figures come from ``.ci/run`` on a clean clone of commit b743d31
+(``signoff run signoff/insigma.toml``, which ended SIGNOFF PASS). The corners are tt (1.8 V, 25 C),
 ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
 and C). Transistor figures come from benches in which the reference core is
 simulated from its Magic extraction and every other block from its schematic
@@ -158,57 +159,63 @@ from 1.8 V, 20 pF on the pin unless stated, 1 kOhm behind ``vrefhi`` and
      - Source
    * - Count at 4.0 uA, 256 cycles
      - 156 to 164 at tt
-     - 158
+     - 159
      - 141
      - 179
      - extracted
    * - N(4.0 uA)/N(2.0 uA)
      - 1.94 to 2.06
-     - 2.000
+     - 2.013
      - 2.014
-     - 2.011
+     - 1.989
      - extracted
    * - Charge per decision, pin at 0.35 V, fC
      -
-     - 1619.5
-     - 1818.1
-     - 1432.1
+     - 1619.7
+     - 1818.5
+     - 1432.7
      - extracted
    * - Charge per decision, pin ramping as at 5 uA less as at 10 nA, fC
      - 4 max
-     - 3.23
-     - 3.57
-     - 3.00
+     - 0.655
+     - 0.625
+     - 0.903
      - extracted
    * - Pin average at 5 uA less its set point, mV
      - +-15
-     - -0.22
-     - 0.36
-     - -0.23
+     - -0.24
+     - -0.03
+     - -0.33
      - extracted
    * - Pin average, 10 mismatch samples at tt, mV
      - +-15
-     - -3.37 to 3.48
+     - -2.65 to 3.56
      -
      -
      - extracted
    * - INL after two-point trim, 1 ms, worst of 10, 20 and 40 pF, %FS
      - 0.15 max
-     - 0.154
-     - 0.146
-     - 0.159
+     - 0.066
+     - 0.055
+     - 0.086
+     - model
+   * - INL of the phase-averaged transfer, worst of 10, 20 and 40 pF, %FS
+     -
+     - 0.056
+     - 0.033
+     - 0.062
      - model
    * - INL at 20 pF, %FS
      -
-     - 0.102
-     - 0.097
-     - 0.097
+     - 0.057
+     - 0.048
+     - 0.065
      - model
    * - Model count less transistor count at 4.0 uA
      - +-2
-     - 0
-     - 0
      - -1
+     - 0
+     - 0
      - model and extracted
    * - Enable to first valid window, us
      - 20 max
@@ -218,9 +225,9 @@ from 1.8 V, 20 pF on the pin unless stated, 1 kOhm behind ``vrefhi`` and
      - extracted
    * - Charge buffer phase margin, deg
      - 55 min
-     - 75.0
-     - 73.2
-     - 71.3
+     - 74.8
+     - 73.0
+     - 71.1
      - extracted
    * - V2I phase margin, deg
      - 60 min
@@ -236,15 +243,15 @@ from 1.8 V, 20 pF on the pin unless stated, 1 kOhm behind ``vrefhi`` and
      - schematic
    * - Supply current converting 5 uA, uA
      - 500 max at tt
-     - 432
-     - 402
-     - 480
+     - 437
+     - 406
+     - 486
      - extracted
    * - Power-down current, analog, uA
      - 1 max at ff_hot
      -
      -
-     - 0.344
+     - 0.346
      - extracted
    * - Comparator resolution at 1 mV, ns
      - 10 max
@@ -254,18 +261,17 @@ from 1.8 V, 20 pF on the pin unless stated, 1 kOhm behind ``vrefhi`` and
      - schematic
    * - Average current into ``vrefhi`` at 5 uA, nA
      - +-40
-     - 10.6
-     - 9.1
-     - 12.7
+     - 10.0
+     - 9.0
+     - 13.0
      - extracted
 
 The count at a given current follows Qref, which moves with the MIM
-capacitance corner, and the two-point trim removes it. The INL at 10 pF misses
-0.15 %FS at tt and ff_hot (see Linearity). The controller's leakage and
-timing are in the Controller section.
+capacitance corner, and the two-point trim removes it. The controller's
+leakage and timing are in the Controller section.
 
 The plots below are drawn by ``doc/plots.py`` (``make plots``) from the tt
-bench output of the same run of 6d6bfe2, ``build/signoff/insigma/spec``.
+bench output of the same run of b743d31, ``build/signoff/insigma/spec``.
 
 Linearity
 ---------
@@ -274,10 +280,20 @@ The INL is judged on the model over 30 currents log-spaced from 10 nA to 5 uA,
 each in single 1 ms windows at 8 seeded loop phases, after a two-point trim
 through the means of 16 windows at 10 nA and at 5 uA. It is printed in % of
 the full-scale count. One count is 0.032 %FS, so quantization alone reaches
-0.03 to 0.05 %FS. Above about 300 nA the transfer bows upward, because the
-buffer lags the pin ramp while S_pin is closed and Qref rises with the slope,
-about 3.2 fC at 5 uA into 20 pF and 6.5 fC into 10 pF at tt. The pin voltage
-at S_pin opening adds 0.048 fC/mV through the top plate's capacitance.
+0.03 to 0.05 %FS. The INL of the phase-averaged transfer, the mean of the 8
+windows at each current, is printed beside it and shows the bow with less of
+the quantization.
+
+While S_pin is closed the pin ramps at I/Cpin and the charge buffer follows it
+without lag, because a capacitor on the pin supplies the buffer's Miller
+current. Qref rises by only 0.66 fC between a still pin and 5 uA into 20 pF,
+and by 1.45 fC into 10 pF, at tt. Above about 300 nA the transfer still bows
+upward by up to 0.07 %FS at 10 pF before the trim. This follows the pin
+voltage at S_pin opening, which moves Qref by 0.047 fC/mV through the top
+plate's capacitance and sits lower as the pin swings wider at high current.
+With that term set to 0 the model gives 0.039 %FS at 10 pF at tt. A
+comparison with the transistors over 1 ms at 10 pF (``make inl-transistors``
+at tt) agreed within 1 count at 10 nA, 1.25, 2.5 and 5 uA.
 
 .. figure:: plot_inl.png
 
@@ -288,8 +304,9 @@ at S_pin opening adds 0.048 fC/mV through the top plate's capacitance.
 
    Untrimmed count error at tt against the ideal count I·1 ms/Q0, in % of
    the full-scale count, where Q0 is the corner's charge per decision with
-   the pin still (``model_inl``). The fall above 2 uA is Qref rising with the
-   pin slope, which the two-point trim turns into the bow of the INL.
+   the pin still (``model_inl``). The rise above about 300 nA is Qref
+   falling with the pin voltage at S_pin opening, which the two-point trim
+   turns into the bow of the INL.
 
 Noise
 -----
@@ -357,13 +374,14 @@ Controller
 The controller is synthesisable SystemVerilog (``rtl/insigma_ctrl.sv``) on
 sky130_fd_sc_hd. The kit's stock OpenROAD flow with the slow and fast
 libraries, a 5% derate and a hold margin routes it with 0 violations, a worst
-setup slack of 1.718 ns and a worst hold slack of 0.091 ns (``logic_flow``).
-It takes 494 cells in 4395 um2. Its leakage from the ff_100C_1v95 library,
-the fast library nearest above 85 C, is 5.57 uW, about 2.9 uA from ``vdig``
+setup slack of 1.724 ns and a worst hold slack of 0.105 ns (``logic_flow``).
+It takes 525 cells in 4342 um2. Its leakage from the ff_100C_1v95 library,
+the fast library nearest above 85 C, is 5.25 uW, about 2.7 uA from ``vdig``
 at 1.95 V. This is not part of the analog power-down current.
 
 Its testbench around the model (``logic_bench``) checks windows from 1 to
-65535 cycles against the model's own record of draws, ``window`` = 0,
+65535 cycles against the model's own record of draws, ``window`` lowered and
+raised in the middle of a window, ``window`` = 0,
 saturation, ``en`` falling in every phase of the wake, ``done`` and ``ready``
 and the 14.5 us start, with 0 failures. The reset test (``logic_reset``) finds
 no unknown output after reset through every power-down and wake sequence.
@@ -380,10 +398,9 @@ Drawn core
 Known limits
 ------------
 
-* The INL at 10 pF is 0.154 %FS at tt and 0.159 %FS at ff_hot against
-  0.15 %FS. With 20 pF or more on the pin it is at most 0.102 %FS.
-* At ff, 1.98 V and 85 C with high R and C, a crossing outside the
-  specification's corners, the charge per decision rises by 5.27 fC between
-  10 nA and 5 uA against the 4 fC designed.
+* The stretch INL of 0.05 %FS is not met (0.055 to 0.086 %FS at 10 pF over
+  the corners). The remaining bow follows the pin voltage at S_pin opening.
 * ``vdump`` must be fed through 1 kOhm or less. Its level moves Qref by up to
   0.08 fC per mV.
+* The charge buffer's step error on mismatch is 95.6 uV at worst over 10
+  samples at tt against the 100 uV designed.

@@ -8,8 +8,9 @@ for none, and the run that covers it, with what that run printed.
 
 Unless a row says otherwise, a figure comes from the whole
 ``signoff run signoff/insigma.toml`` that ``.ci/run`` made on a clean clone of
-commit 6d6bfe2 on 2026-12-23 (a6443bf, 9e6bc2f, 446357a, eb7a156, 3f72448 and 1ee528d
-gave the same transistor figures). There the reference core (``refcore``) is
+commit b743d31 on 2026-12-23, with the ramp feed-forward of R10 in the charge
+buffer. Figures of the design before it are named by the run that made them
+(mostly the ``.ci/run`` of 6d6bfe2). There the reference core (``refcore``) is
 simulated from its Magic extraction and every other block from its schematic
 (kit models, junction areas and estimated wire loads). Model figures come from
 the real-number model with parameters extracted in the same run.
@@ -29,13 +30,14 @@ the real-number model with parameters extracted in the same run.
        above its set point at 5 uA and 20 pF.
      - The steering cell returns what it removes through Cc = 8 pF and
        R = 130 kOhm (``analog/steer.spice``), so no DC reaches the integrator.
-     - ``loop_pin`` at tt: dv_mv = -0.22 mV (row ``pin_deviation``,
-       at most 15 mV), 0.36 (ss_cold), -0.23 (ff_hot), and -3.37 to 3.48 on
-       10 mismatch samples at tt, all met. ``model_review`` (``make review-r0``,
-       ``signoff sim`` on the working tree after 9e6bc2f): pin average at
-       5 uA less its set point -0.92, -0.41 and -0.16 mV at 10, 20 and
-       40 pF at tt, at most 1.42 mV over the three corners, with swings of
-       306, 154 and 74 mV peak to peak at tt (403 mV at 10 pF at ss_cold).
+     - ``loop_pin`` at tt: dv_mv = -0.24 mV (row ``pin_deviation``,
+       at most 15 mV), -0.03 (ss_cold), -0.33 (ff_hot), and -2.65 to 3.56 on
+       10 mismatch samples at tt, all met. ``model_review`` (``signoff sim``
+       at each corner on the clean clone of b743d31, outside CI): pin average
+       at 5 uA less its set point -1.42, -0.66 and -0.21 mV at 10, 20 and
+       40 pF at tt, at most 2.1 mV (10 pF, ff_hot) over the three corners,
+       with swings of 292, 146 and 75 mV peak to peak at tt (382 mV at 10 pF
+       at ss_cold).
    * - R1
      - blocker
      - One reference pair and one feedback pair each carry 0.4 V
@@ -44,8 +46,9 @@ the real-number model with parameters extracted in the same run.
        with ``sel``, pair B the top plate with ``vreflo``.
      - ``buffer_ac`` phase-1 DC loop gain a0_db: 86.2 (tt), 87.1 (ss_cold),
        83.7 (ff_hot), at least 60, met. ``buffer_op`` step error err_uv:
-       12.9 (tt), 0.5 (ss_cold), 85.1 (ff_hot), and 9.2 to 93.0 on 10 mismatch
-       samples at tt, at most 100, met. The first cut missed the mismatch row
+       2.9 (tt), 8.2 (ss_cold), 75.7 (ff_hot), and 4.9 to 95.6 on 10 mismatch
+       samples at tt, at most 100, met (12.9, 0.5, 85.1 and 9.2 to 93.0
+       before the feed-forward, 6d6bfe2). The first cut missed the mismatch row
        (106 uV); ``doc/failures.rst`` has the cause and the fix.
    * - R2
      - blocker
@@ -54,9 +57,12 @@ the real-number model with parameters extracted in the same run.
      - The loop switches take ``take``, the return-to-zero output of the
        latch, gated with ``ph``; ``dec`` feeds the counter only.
      - ``rz_charge`` (``cmp``, ``cbuf``, ``steer``; decisions 1,0,0,1,0) at
-       tt: the largest charge leaving the pin in a period decided 0 is
-       0.0049 fC (row ``rz_charge``, at most 2 fC, met); 0.0020 fC at
-       ss_cold and 0.0073 fC at ff_hot. With the buffer and the steering cell
+       tt: the largest charge through the pin in a period decided 0 is
+       0.14 fC (row ``rz_charge``, at most 2 fC, met); 0.41 fC at ss_cold
+       and 0.11 fC at ff_hot. It flows back into the held pin in the period
+       after a draw, as ``XCFF``'s switched plate settles on the dummy fold,
+       so it is returned charge, not a draw. Before the feed-forward it was
+       0.0049, 0.0020 and 0.0073 fC (6d6bfe2). With the buffer and the steering cell
        wired to ``dec`` instead (a copy of ``analog/afe.spice``),
        ``model_agree`` at tt counted 157 against 158, because the comparator
        now resolves in 0.6 ns at 10 mV rather than the 4 to 10 ns assumed.
@@ -66,9 +72,9 @@ the real-number model with parameters extracted in the same run.
        source impedance moved the pin set point.
      - The set point is ``vreflo``, which carries gate current only, and the
        top plate returns to ``vdump``, decoupled on chip (R14).
-     - ``loop_pin`` at tt with 100 Ohm behind ``vdump``: dv_mv = -0.22 mV;
-       with 1 kOhm (``make review-r3`` on the same sources, outside CI):
-       dv_mv = -0.13 mV. They agree within 0.09 mV (0.5 mV asked).
+     - ``loop_pin`` at tt with 100 Ohm behind ``vdump``: dv_mv = -0.24 mV;
+       with 1 kOhm (``make review-r3`` on the clean clone of b743d31, outside
+       CI): dv_mv = -0.19 mV. They agree within 0.05 mV (0.5 mV asked).
        The 0 Ohm case was not run.
    * - R4
      - major
@@ -77,8 +83,8 @@ the real-number model with parameters extracted in the same run.
      - Every pin switch opens in power-down and the pin floats to the sensor
        supply. Precharge to ``vdump`` only during the wake hold.
      - ``powerdown`` at ff_hot, sum of the currents into ``vdd``, ``vdump``,
-       ``vret`` and the pin: 0.344 uA (row ``powerdown_current``, at most
-       1 uA, met), of which 4.5 nA into the pin.
+       ``vret`` and the pin: 0.346 uA (row ``powerdown_current``, at most
+       1 uA, met), of which 6.8 nA into the pin.
    * - R5
      - major
      - ``vint`` reset to 0 V and released for 16 cycles overshoots the pin
@@ -90,23 +96,25 @@ the real-number model with parameters extracted in the same run.
        1.8 V): t_valid_us = 14.50 (row ``wake_to_valid``, at most 20, met);
        the first window differs by 0.7 counts from the mean of the next three
        (2 asked). At ss_cold and ff_hot: 14.50 us, with 1.0 and 0.3 counts.
-       ``model_review`` (``make review-r5``, same runs as R0) over 10, 20
-       and 40 pF and 0.5, 1, 2, 4 and 5 uA: the first 64-cycle window
-       differs from the mean of the next three by at most 1.0 count at tt
-       and ff_hot and 1.33 at ss_cold (2 asked).
+       ``model_review`` (same runs as R0) over 10, 20 and 40 pF and 0.5, 1,
+       2, 4 and 5 uA: the first 64-cycle window differs from the mean of the
+       next three by at most 1.0 count at every corner (2 asked).
    * - R6
      - major
      - The buffer lags the ramping pin while S_pin is closed, so Qref rises
        with the sensor current.
-     - Phase-2 loop unity-gain frequency at 20 pF of 74 MHz (tt),
-       87 MHz (ss_cold) and 62 MHz (ff_hot) in ``buffer_ac``, above the
-       40 MHz asked.
-     - ``qref_slope`` (``cbuf``; pin ramping as at 10 nA and at 5 uA):
-       dq_fc = 3.23 (tt), 3.57 (ss_cold), 3.00 (ff_hot), at most 4, met.
-       Missed at the crossing ff, 1.98 V, 85 C with high R and C (5.27 fC,
-       ``doc/crossings.rst``), listed in ``signoff/pending``.
-       The model takes Qref against the pin slope from
-       ``model/decks/qref.sp``, up to 5 uA into 10 pF (R7, R10).
+     - First a phase-2 bandwidth above 40 MHz at 20 pF, which left 3.23 fC
+       at tt and 5.27 fC at the crossing ff, 1.98 V, 85 C with high R and C.
+       Now the ramp feed-forward of R10, which supplies the Miller current
+       from the pin, so the lag no longer rests on the bandwidth. The
+       phase-2 unity-gain frequency at 20 pF in ``buffer_ac`` is 55.8 MHz at tt, 70.5 at ss_cold and
+       45.5 at ff_hot (74, 87 and 62 MHz before).
+     - ``qref_slope`` (``cbuf_gm`` and ``refcore``, the reference core's pin
+       metered; pin ramping as at 10 nA and at 5 uA into 20 pF): dq_fc =
+       0.655 (tt), 0.625 (ss_cold), 0.903 (ff_hot), at most 4, met
+       (3.23, 3.57 and 3.00 before the feed-forward), and 0.63 to 1.10 fC at the five crossings
+       (``doc/crossings.rst``). The model takes Qref against the pin slope
+       from ``model/decks/qref.sp``, up to 5 uA into 10 pF (R7, R10).
    * - R7
      - major
      - A model with a scalar Qref hides the loop-state, injection and sharing
@@ -115,13 +123,16 @@ the real-number model with parameters extracted in the same run.
        pin slope and the pin voltage at S_pin opening, of the ``vdump`` level
        and source impedance, and of a draw in the period before, all from
        ``model/decks/qref.sp`` at the corner. The trim averages 16 windows.
-     - ``model_inl`` at tt (``signoff sim``, working tree of 2026-12-22):
-       qref_pin_fc_per_mv = 0.048, INL 0.154 / 0.102 / 0.066 %FS at 10, 20
-       and 40 pF. With 300 fF added from the top plate to ground (a copy of
-       ``analog/cbuf.spice``) the same run gave 0.350 fC/mV and 0.403 /
-       0.227 / 0.118 %FS, so the model carries the sharing term. The
-       planted fault is not a ``[[fault]]`` entry, because the ``inl`` row
-       already misses without it (R10).
+     - ``model_inl`` at tt: qref_pin_fc_per_mv = 0.047, INL 0.066 / 0.057 /
+       0.048 %FS at 10, 20 and 40 pF. The planted fault
+       ``tests/faults/cbuf_gm_ff_top.patch`` ties ``XCFF`` to the top plate
+       instead of the pin, which adds 0.43 pF of top-plate capacitance. On a
+       patched copy of b743d31 (``signoff sim`` at tt, outside CI) it gave
+       0.475 fC/mV and 0.409 / 0.236 / 0.133 %FS, so the model carries the
+       sharing term, and the fault's entry in ``signoff/insigma.toml`` must
+       fail the row ``inl`` in every ``signoff run``. Before the feed-forward,
+       300 fF added from the top plate to ground moved the INL at tt from
+       0.154 to 0.403 %FS at 10 pF (working tree of 2026-12-22).
    * - R8
      - major
      - A switched sink with a separately matched source leaves its mismatch
@@ -157,38 +168,65 @@ Two further cases came from reading the plan against the specification.
      - The resistor returns to its own pin, ``vret`` (0.75 V), so ``vrefhi``
        carries gate current only. The allowed source impedance of each
        reference pin is in the README.
-     - ``loop_pin`` at tt: 1.3 uA average from ``vret``, and 10.6 nA into
-       ``vrefhi`` (-10.5 nA into ``vreflo``), which is the buffer's input mux
+     - ``loop_pin`` at tt: 1.3 uA average from ``vret``, and 10.0 nA into
+       ``vrefhi`` (-9.9 nA into ``vreflo``), which is the buffer's input mux
        moving charge between the two and shifts Qref by 0.006% through
        1 kOhm each. Rows ``vrefhi_load`` and ``vreflo_load`` (within 40 nA):
-       9.1 to 12.8 nA over the three corners, met.
+       8.8 to 13.0 nA over the three corners, met.
    * - R10
      - major
      - The buffer-lag term of the INL budget holds at 20 pF. At 10 pF the pin
        ramps twice as fast and the term doubles to about 0.12%, for a total
-       near 0.2% against 0.15%.
-     - The model takes Qref at pin slopes of 0, 5 uA into 20 pF and 5 uA into
-       10 pF and judges INL at 10, 20 and 40 pF, the worst of the three.
-       Three attempts to cut the lag are recorded, none kept: tails of pairs
-       A and B at 1.5 times (charge difference at the 10 pF slope 6.54 to
-       5.19 fC, ``buffer_restore`` 121.9 uV at ff_hot), at 1.25 times
-       (104.3 uV at ff_hot, 100.4 uV on mismatch sample 6), and XCC of
-       11.5 um for 0.27 pF (5.56 fC, phase margin 60.6 deg at ff_hot, model
-       INL at tt 0.152 %FS). A smaller XCC took the phase margin below 55
-       deg, and a longer XRZ made it worse. These runs are the slope points
-       of ``model/decks/qref.sp`` at tt and the ``buffer_ac`` deck at the
-       three corners, run on copies of the corner netlists with the sizes
-       edited, and ``buffer_op`` through ``signoff sim`` with
-       ``analog/cbuf_gm.spice`` edited. Cancelling the lag with a
-       feed-forward capacitor from the top plate into the first stage's
-       mirror was worked through on paper only: it loads the mirror node
-       with a pole near 20 MHz and adds positive feedback in phase 1.
-     - ``model_inl``: 0.154 (tt), 0.146 (ss_cold), 0.159 (ff_hot) %FS, all
-       at 10 pF (0.102, 0.097, 0.097 at 20 pF; 0.066, 0.072, 0.067 at 40 pF).
-       The row ``inl`` (at most 0.15) stands in ``signoff/pending`` with its
-       best figure, out of reach after these attempts. ``model_agree`` at
-       4.0 uA: dn = 0, 0 and -1 count (row ``model_agreement``, within 2,
-       met).
+       near 0.2% against 0.15%. The first design measured 0.154, 0.146 and
+       0.159 %FS at tt, ss_cold and ff_hot, all at 10 pF, and a charge at the
+       10 pF full-scale slope 6.64 fC above that of a still pin at tt.
+     - A change of topology in ``cbuf_gm``. ``XCFF`` (0.43 pF) hangs on the
+       pin and, while S_pin is closed, feeds the ramp's current into the
+       mirror side of the first stage, which supplies refcore's Miller
+       current, so the pairs follow the ramp without an input error. While
+       S_pin is open it feeds a dummy fold. ``XCBAL`` loads the other side of
+       the fold alike, and 20 kOhm in series with each keeps both off the
+       fold above about 20 MHz. Each candidate was judged by the charge
+       difference at the 10 pF full-scale slope at tt, from block runs of the
+       ``qref_slope`` deck with 145 kOhm into 20 pF and of ``buffer_ac`` and
+       ``buffer_op``, on copies of the corner netlists of ``signoff sim``
+       with the circuit edited:
+
+       1. tails of pairs A and B at 1.5 and 1.25 times, and XCC of 0.27 pF
+          (first design, three attempts): 5.19 to 5.56 fC, none kept
+          (``buffer_restore`` 121.9 and 104.3 uV at ff_hot, 0.152 %FS);
+       2. a capacitor from the top plate into the mirror side, 0.15 to
+          0.45 pF: 5.61 to 3.72 fC, rejected because it is top-plate
+          capacitance and makes Qref follow the pin voltage (R7);
+       3. ``XCFF`` on the pin and switched, 14.5 um: 1.56 fC (2.40 at 13.5 um,
+          0.84 at 15.5 um), 1.37 and 1.76 fC at ss_cold and ff_hot, phase-2
+          margin 66.8 deg or more, but ``buffer_restore`` 61.6 uV at ss_cold;
+       4. the same with ``XCBAL`` through 2 um switches: restore 2.7 to
+          74.5 uV, phase-2 margin 48.8 deg at ss_cold, and 55.2 deg at ff_hot
+          with 0.5 um switches;
+       5. the same with 20 kOhm in each path, kept: 1.47, 1.33 and 1.88 fC at
+          tt, ss_cold and ff_hot (2.5 fC aimed), phase-2 margin 78.9 deg or
+          more, restore 2.9, 5.8 and 74.7 uV.
+
+       Not simulated: more first-stage gm at the same current (the pairs are
+       in moderate inversion, so gm can rise by about 1.5 times against the
+       2.6 needed), 10 pF of MIM on the pin (about 5000 um2 for half the
+       slope, near 3.3 fC), and a class-AB output stage, which leaves the
+       first stage's term as it is. ``doc/failures.rst`` has the two cuts
+       that failed.
+     - ``model_inl``: 0.066 (tt), 0.055 (ss_cold), 0.086 (ff_hot) %FS, all
+       at 10 pF (0.057, 0.048, 0.065 at 20 pF; 0.048, 0.040, 0.054 at
+       40 pF), against 0.12 aimed and 0.15 asked (row ``inl``, met, out of
+       ``signoff/pending``). The phase-averaged INL (``inl_avg_pct``,
+       printed beside the row) is 0.056, 0.033 and 0.062 %FS. The charge at
+       the 10 pF full-scale slope, from the slope points of
+       ``model/decks/qref.sp`` in the same run, is 1.45, 1.34 and 1.80 fC
+       above that of a still pin. ``model_agree`` at 4.0 uA: dn = -1, 0 and
+       0 count (row ``model_agreement``, within 2, met). The transistors over
+       1 ms at 10 pF are in R15. What bows the transfer now is mostly the
+       pin voltage at S_pin opening (``qref_pin_fc_per_mv`` 0.047 at tt): the
+       model with that term set to 0 gives 0.039 %FS at 10 pF at tt, with
+       the parameters of the same run, outside CI.
 
 Review of the first cut
 -----------------------
@@ -213,7 +251,7 @@ names another run.
        0.33 uA leaked into ``vdd`` at ff_hot with no defined state behind it.
      - Every block takes ``bias_en`` and pulls each gate that its bias sets
        to the off rail (``analog/*.spice``, devices ``XMOFF*``).
-     - ``powerdown`` at ff_hot prints each supply and each block: 338 nA into ``vdd``, 4.5 nA into the pin and 0.344 uA in all (row
+     - ``powerdown`` at ff_hot prints each supply and each block: 338 nA into ``vdd``, 6.8 nA into the pin and 0.346 uA in all (row
        ``powerdown_current``, at most 1 uA, met, under the 0.5 uA aimed at).
        ``refcore`` takes 306 nA of it as the off current of its output stage,
        ``v2i`` 19 nA, ``cmp`` 7 nA, the others under 1 nA.
@@ -227,7 +265,7 @@ names another run.
        constant, not the solver. Its load resistors are 150 kOhm instead of
        1.2 MOhm, and the top-level decks keep the default ``reltol``.
      - ``loop_pin`` prints ``decision_errors`` (row ``decision_errors``, at
-       most 0): 0 of 254 at tt, 0 of 249 at ss_cold, 0 of 254 at ff_hot, met. The
+       most 0): 0 of 251 at tt, 0 of 249 at ss_cold, 0 of 251 at ff_hot, met. The
        top-level decks then ran in 3 to 15 minutes each (see the README).
    * - R13
      - major
@@ -237,9 +275,11 @@ names another run.
        13 x 13 um), with the longer driver of the mismatch fix and
        regular-Vt mirror loads in ``cbuf_gm``.
      - ``core_ac`` on the extracted core (row ``core_phase_margin``, at least
-       55 deg, 60 deg designed): 75.0 deg at tt, 73.2 at ss_cold, 71.3 at ff_hot, met, and the same on
-       ``buffer_ac``, which also simulates the extracted core. The
-       phase-2 unity-gain frequency at 20 pF is 74, 87 and 62 MHz.
+       55 deg, 60 deg designed): 74.8 deg at tt, 73.0 at ss_cold and 71.1
+       at ff_hot, met, and the same on ``buffer_ac``,
+       which also simulates the extracted core with ``cbuf_gm`` and its
+       feed-forward from the schematic. The lowest margin is in phase 1,
+       where the feed-forward is off the fold.
    * - R14
      - major
      - A 128-cycle window counted 78 to 79 against 80 with ``vdump`` fed
@@ -254,9 +294,58 @@ names another run.
        ``vdump`` still moves Qref, because pairs A and B sit at different
        common modes, so the README bounds its source impedance to 1 kOhm.
      - ``qref_slope`` prints ``dq_rdump_fc`` (1 kOhm less 100 Ohm) and
-       ``dq_dvdump_fc_per_mv``: ``dq_rdump_fc`` -0.13, -0.16 and 0.07 fC at tt, ss_cold and ff_hot
-       (5.4, 2.8 and 8.1 fC before the 2 pF), ``dq_dvdump_fc_per_mv`` 0.016,
-       0.080 and 0.064 fC/mV, which keeps the term below 0.01% of full scale
+       ``dq_dvdump_fc_per_mv``: ``dq_rdump_fc`` -0.05, -0.17 and 0.07 fC at tt, ss_cold and ff_hot
+       (5.4, 2.8 and 8.1 fC before the 2 pF), ``dq_dvdump_fc_per_mv`` 0.014,
+       0.079 and 0.068 fC/mV, which keeps the term below 0.01% of full scale
        up to 1.8 kOhm. A top-level deck at tt and 5 uA, not kept in the
        project, counted 199 through 100 Ohm, 194 through 10 kOhm before the
        2 pF and 199 after.
+
+Review of the built specification
+---------------------------------
+
+The built specification was read as netlists, layout, benches, model and
+sign-off results, and the loop was run again outside the project's benches
+with the extracted core. R10 above is its first finding, now measured and
+mended. The other two follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Run and result
+   * - R15
+     - major
+     - ``model_agreement`` compares 256-cycle counts within 2 counts, 1.3% of
+       that count, so it cannot confirm an INL of 0.15 %FS, and the INL rests
+       on the model alone.
+     - Compare the model with the transistors over 1 ms windows at 10 pF,
+       where the bow is largest.
+     - ``make inl-transistors`` on a clean clone of 478c316 at tt (one
+       1 ms window of 4000 cycles, 10 pF, extracted core, 54.7 min on four
+       cores, 166 CPU minutes), transistor and model counts: 6 and 6 at
+       10 nA, 773 and 773 at 1.25 uA, 1546 and 1545 at 2.5 uA, 3089 and 3088
+       at 5 uA. The worst difference is -1 count (-0.032 %FS), within the
+       2 counts asked, so no model term was added. A line through the
+       transistor counts at 10 nA and 5 uA leaves 0.9 and 1.6 counts at
+       1.25 and 2.5 uA (0.03 and 0.05 %FS), each a single window with its
+       own count of quantization.
+   * - R16
+     - major
+     - ``window`` was compared with the cycle counter on every edge, so
+       lowering it below the cycles already counted let the window run on
+       until the counter wrapped at 65536, 16 ms without a ``done``.
+     - The controller loads a down-counter from ``window`` at each window's
+       start (``rtl/insigma_ctrl.sv``), so a new length takes effect from the
+       next window.
+     - ``logic_bench`` case "length change" at 4.00 uA and 20 pF: ``window``
+       lowered from 200 to 50 after 150 cycles of the second window and
+       raised from 50 to 120 after 20 cycles of the fourth. The windows ended
+       at 200, 50, 50, 120 and 120 cycles with 125, 31, 31, 75 and 75 counts,
+       each within 1 of the model's own record of draws, and the bench gives
+       ``failures = 0`` (the ``.ci/run`` named above). The same bench on the controller before the
+       change gives ``failures = 13``, because that window never ends.

@@ -4,7 +4,7 @@ Insigma is a hard macro on SKY130 that converts the current drawn through an off
 
 The inner-loop current steering follows M. Radfar, *Analog and Mixed-Signal Circuit Design for Internet of Things Applications*, PhD dissertation, University of California, Irvine, 2018, sections 2.2.6 and 2.3.5. The charge-returning steering cell, the return-to-zero switch drive and the separate reference pins are this design's own.
 
-Every analog block exists as hand-written transistors, and the reference core (`refcore`: the charge buffer's output stage, Cref and its switches) is drawn, DRC and LVS clean, and simulated from its extraction in every bench of `signoff/insigma.toml`. The whole loop counts in ngspice at every corner with the extracted core. A real-number SystemVerilog model of the front end, whose parameters come from block runs at each corner, runs the controller's RTL and gives the linearity over 1 ms windows. The controller has its own testbench around the model, a reset test and a pass through the OpenROAD flow. The datasheet is `doc/datasheet.rst`. What is open is listed in `signoff/pending`: the linearity at 10 pF misses 0.15 %FS by up to 0.009 %FS.
+Every analog block exists as hand-written transistors, and the reference core (`refcore`: the charge buffer's output stage, Cref and its switches) is drawn, DRC and LVS clean, and simulated from its extraction in every bench of `signoff/insigma.toml`. The whole loop counts in ngspice at every corner with the extracted core. A real-number SystemVerilog model of the front end, whose parameters come from block runs at each corner, runs the controller's RTL and gives the linearity over 1 ms windows. The controller has its own testbench around the model, a reset test and a pass through the OpenROAD flow. The datasheet is `doc/datasheet.rst`. Every row of the specification is met at every corner, `signoff/pending` is empty, and both configurations end SIGNOFF PASS. The stretch linearity of 0.05 %FS is not met (0.055 to 0.086 %FS).
 
 ## Block diagram
 
@@ -28,7 +28,7 @@ The controller (`rtl/insigma_ctrl.sv`) drives the phase clock `ph` through a clo
 
 ## Operation
 
-On each rising edge of `ph` the comparator latches `vint` against `vrefhi`. Its `take` output rises only when the latch has resolved to 1 and is cleared while `ph` is low, so no switch ever acts on an old decision. While `take` is high, Cref's top plate is on the pin, the buffer moves its bottom plate until the voltage across Cref is 0 V, and Qref leaves the pin whatever the pin voltage is. The pin keeps ramping at I/Cpin while S_pin is closed, and the bottom plate must follow it. A capacitor in `cbuf_gm`, `XCFF`, hangs on the pin and feeds the ramp's current into the mirror side of the first stage for exactly that time, which supplies the Miller current of the output stage, so the buffer follows the ramp without an input error and Qref does not rise with the current. While S_pin is open `XCFF` feeds a dummy fold, so it adds 0.43 pF to the pin and takes no charge per decision. A matched `XCBAL` loads the other side of the fold in the same phase, so the fold's common-mode settling after each phase edge does not reach the output. The steering sink pulls 3.6 uA from node n for the same time. While `ph` is low the top plate returns to `vdump` and the buffer restores 0.4 V across Cref.
+On each rising edge of `ph` the comparator latches `vint` against `vrefhi`. Its `take` output rises only when the latch has resolved to 1 and is cleared while `ph` is low, so no switch ever acts on an old decision. While `take` is high, Cref's top plate is on the pin, the buffer moves its bottom plate until the voltage across Cref is 0 V, and Qref leaves the pin whatever the pin voltage is. The steering sink pulls 3.6 uA from node n for the same time. The pin keeps ramping at I/Cpin while S_pin is closed, and the bottom plate must follow it. A capacitor in `cbuf_gm`, `XCFF`, hangs on the pin and feeds the ramp's current into the mirror side of the first stage for exactly that time, which supplies the Miller current of the output stage, so the buffer follows the ramp without an input error and Qref does not rise with the current. While S_pin is open `XCFF` feeds a dummy fold, so it adds 0.43 pF to the pin and takes no charge per decision. A matched `XCBAL` loads the other side of the fold in the same phase, so the fold's common-mode settling after each phase edge does not reach the output. While `ph` is low the top plate returns to `vdump` and the buffer restores 0.4 V across Cref.
 
 When `en` rises, the controller synchronises it over two clock cycles, turns the bias on and holds the loop for 24 cycles with `loop_rst` (pin precharged to `vdump`, `vint` and node n held, latches cleared). It then lets the loop run for 32 cycles and starts the first window 14.5 us after `en`. Windows of `window` cycles follow back to back. At the end of each, `count` takes the number of decisions and `done` pulses for one cycle. `ready` stays high while `count` holds a valid window. When `en` falls, a window in progress is abandoned, every pin switch opens and the bias turns off, so the pin floats to the sensor supply and no sensor current flows. Every block takes `bias_en` and pulls each gate that its bias sets to the off rail, so nothing is left floating in power-down. `window` is taken at each window's start, so a new length takes effect from the next window and a window in progress always ends at the length it started with. A `window` of 0 taken at a window's start holds the counter until `window` is set again, and a count above 65535 saturates.
 
@@ -66,61 +66,83 @@ The 2 pF on `vdump` closes the top plate's charge on chip at every restore and a
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6d6bfe2 on 2026-12-23, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt. The clean-clone run of a6443bf, which shares the model benches' set-up and runs both controller testbenches through one script, printed the same row lines. The model and logic figures are the same as in the clean-clone runs of 9e6bc2f and 446357a, and the transistor figures as in those and the runs of eb7a156, 3f72448 and 1ee528d. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The Source column says where a figure comes from: "extracted" means that the reference core (`refcore`) is simulated from its Magic extraction (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, "model" means the real-number model with parameters from block runs of the same kind at that corner, and "logic" means the controller's RTL or netlist. Note that the tool labels every transistor figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
+The figures below come from `.ci/run` on a clean clone of commit b743d31 on 2026-12-23, with an empty HOME and a copy of `shared/` beside it, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt, and ended SIGNOFF PASS. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The Source column says where a figure comes from: "extracted" means that the reference core (`refcore`) is simulated from its Magic extraction (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, "model" means the real-number model with parameters from block runs of the same kind at that corner, and "logic" means the controller's RTL or netlist. Note that the tool labels every transistor figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| `count_ratio`, N(4 uA)/N(2 uA) | 1.94 to 2.06 | 2.000 (158/79) | 2.014 (141/70) | 2.011 (179/89) | `loop_count` | extracted |
-| `count_4u_typical` | 156 to 164 | 158 | | | `loop_count` | extracted |
-| `pin_deviation`, mV | +-15 | -0.22 | 0.36 | -0.23 | `loop_pin` | extracted |
-| `pin_deviation_mismatch`, mV, 10 samples | +-15 | -3.37 to 3.48 | | | `loop_pin` | extracted |
-| `buffer_phase_margin`, deg | 55 min | 75.0 | 73.2 | 71.3 | `buffer_ac` | extracted |
+| `count_ratio`, N(4 uA)/N(2 uA) | 1.94 to 2.06 | 2.013 (159/79) | 2.014 (141/70) | 1.989 (179/90) | `loop_count` | extracted |
+| `count_4u_typical` | 156 to 164 | 159 | | | `loop_count` | extracted |
+| `pin_deviation`, mV | +-15 | -0.24 | -0.03 | -0.33 | `loop_pin` | extracted |
+| `pin_deviation_mismatch`, mV, 10 samples | +-15 | -2.65 to 3.56 | | | `loop_pin` | extracted |
+| `buffer_phase_margin`, deg | 55 min | 74.8 | 73.0 | 71.1 | `buffer_ac` | extracted |
 | `v2i_phase_margin`, deg | 60 min | 94.5 | 99.3 | 91.2 | `v2i_ac` | schematic |
 | `v2i_startup`, us, -40 C / 85 C | 5 max | 1.40 / 1.52 | 1.46 / 1.71 | 1.24 / 1.32 | `v2i_start` | schematic |
 | `wake_to_valid`, us | 20 max | 14.50 | 14.50 | 14.50 | `wake` | extracted |
-| `powerdown_current`, uA | 1 max | | | 0.344 | `powerdown` | extracted |
-| `active_current`, uA | 500 max | 432 | | | `loop_pin` | extracted |
-| `model_agreement`, counts | +-2 | 0 (158/158) | 0 (141/141) | -1 (178/179) | `model_agree` | model and extracted |
-| `inl`, %FS, worst of 10, 20, 40 pF | 0.15 max | 0.154 (missed) | 0.146 | 0.159 (missed) | `model_inl` | model |
-| `inl_stretch`, %FS | 0.05 max, stretch | 0.154 | 0.146 | 0.159 | `model_inl` | model |
+| `powerdown_current`, uA | 1 max | | | 0.346 | `powerdown` | extracted |
+| `active_current`, uA | 500 max | 437 | | | `loop_pin` | extracted |
+| `model_agreement`, counts | +-2 | -1 (158/159) | 0 (141/141) | 0 (179/179) | `model_agree` | model and extracted |
+| `inl`, %FS, worst of 10, 20, 40 pF | 0.15 max | 0.066 | 0.055 | 0.086 | `model_inl` | model |
+| `inl_stretch`, %FS | 0.05 max, stretch | 0.066 (missed) | 0.055 (missed) | 0.086 (missed) | `model_inl` | model |
 | `logic_bench`, failures | 0 max | 0 | | | `logic_bench` | logic |
 | `logic_reset`, unknown outputs | 0 max | 0 | | | `logic_reset` | logic |
 | `flow_violations` | 0 max | 0 | | | `logic_flow` | logic |
-| `flow_setup_slack`, ns | 0 min | 1.718 | | | `logic_flow` | logic |
-| `flow_hold_slack`, ns | 0 min | 0.091 | | | `logic_flow` | logic |
+| `flow_setup_slack`, ns | 0 min | 1.724 | | | `logic_flow` | logic |
+| `flow_hold_slack`, ns | 0 min | 0.105 | | | `logic_flow` | logic |
 
-The INL at 10, 20 and 40 pF is 0.154, 0.102 and 0.066 %FS at tt, 0.146, 0.097 and 0.072 at ss_cold, and 0.159, 0.097 and 0.067 at ff_hot. Only 10 pF misses, where the pin ramps twice as fast as at 20 pF while S_pin is closed and the buffer's lag makes Qref rise with the current. The row stands in `signoff/pending` after three recorded attempts (R10 of `doc/design_review.rst`). The controller's leakage from the cell library (ff_100C_1v95) is 5.57 uW, about 2.9 uA from `vdig` at 1.95 V, which the analog `powerdown_current` row does not include. The flow places 494 cells (taps included, fill excluded) in 4395 um2 on a 9332 um2 die.
+The INL at 10, 20 and 40 pF is 0.066, 0.057 and 0.048 %FS at tt, 0.055, 0.048 and 0.040 at ss_cold, and 0.086, 0.065 and 0.054 at ff_hot. The INL of the phase-averaged transfer (`inl_avg_pct`, the mean of the 8 windows at each current, printed beside the row) is 0.056, 0.033 and 0.031 %FS at tt, 0.033, 0.023 and 0.018 at ss_cold, and 0.062, 0.040 and 0.029 at ff_hot. Before the ramp feed-forward the row missed at 10 pF (0.154, 0.146 and 0.159 %FS in the `.ci/run` of 6d6bfe2). What bows the transfer now is mostly the pin voltage at S_pin opening, which moves Qref by 0.047 fC/mV through the top plate's capacitance and sits lower as the pin swings wider at high current. The model with that term set to 0 gives 0.039 %FS at 10 pF at tt (the parameters of the same run, outside CI). The stretch row (0.05 %FS) is missed at every corner and gates nothing. `make inl-transistors` compared the model with the transistors over 1 ms at 10 pF at tt and found them within 1 count at 10 nA, 1.25, 2.5 and 5 uA (R15 of `doc/design_review.rst`). The controller's leakage from the cell library (ff_100C_1v95) is 5.25 uW, about 2.7 uA from `vdig` at 1.95 V, which the analog `powerdown_current` row does not include. The flow places 525 cells (taps included, fill excluded) in 4342 um2 on an 8785 um2 die.
 
-The counts in 256 cycles follow Qref, which moves with the MIM corner (1620 fC at tt, 1818 fC at ss_cold, 1432 fC at ff_hot in `qref_slope` on the extracted core). The two-point trim removes this. The 34.5 fF that Magic finds between metal 4 and metal 3 of Cref adds about 14 fC of this at tt (see `doc/failures.rst`).
+The counts in 256 cycles follow Qref, which moves with the MIM corner (1619.7 fC at tt, 1818.5 fC at ss_cold, 1432.7 fC at ff_hot in `qref_slope` on the extracted core). The two-point trim removes this. The 34.5 fF that Magic finds between metal 4 and metal 3 of Cref adds about 14 fC of this at tt (see `doc/failures.rst`).
 
-`signoff/refcore.toml` judges the drawn core alone in the same run, and ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, 9633 um2, and the planted layout fault caught by LVS.
+`signoff/refcore.toml` judges the drawn core alone in the same run, and ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, 9633 um2, and the planted layout fault caught by LVS. The feed-forward capacitors `XCFF` and `XCBAL`, their switches and the dummy fold are in `cbuf_gm` (`analog/cbuf_gm.spice`), the buffer's first stage, which is not drawn. `refcore` and its layout are unchanged, and so is `doc/refcore_layout.png`.
+
+`signoff/insigma.toml` plants four faults, each a patch in `tests/faults/` that signoff applies to a copy of the project and whose first lines say that it is a deliberate test bug: a decimal slip in the V2I's Miller capacitor (`v2i_cc_decimal`, caught by `v2i_phase_margin`), the integrator's inputs swapped on its instance line (`afe_integ_inputs`, caught by `model_agreement`), `XCFF` tied to the top plate instead of the pin (`cbuf_gm_ff_top`, caught by `inl`, 0.409 %FS at tt on a patched copy), and the count taken without the window's last decision (`ctrl_last_decision`, caught by `logic_bench`). `signoff/refcore.toml` plants a Cref unit drawn without its via3 column (`refcore_mim_via3`, caught by LVS).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| `core_phase_margin`, deg, both phases, 10 to 40 pF | 55 min (60 designed) | 75.0 | 73.2 | 71.3 | `core_ac` |
+| `core_phase_margin`, deg, both phases, 10 to 40 pF | 55 min (60 designed) | 74.8 | 73.0 | 71.1 | `core_ac` |
+
+The lowest margin at each corner is in phase 1. In phase 2 it is 83.9 to 87.5 deg at tt, 83.7 to 93.0 at ss_cold and 78.6 to 79.2 at ff_hot over 10 to 40 pF, and the phase-2 unity-gain frequency at 20 pF is 55.8, 70.5 and 45.5 MHz.
 
 The project's own rows come from the design review (`doc/design_review.rst`):
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | `buffer_dc_gain`, phase 1, dB | 60 min | 86.2 | 87.1 | 83.7 | `buffer_ac` |
-| `buffer_restore`, uV | 100 max | 12.9 | 0.5 | 85.1 | `buffer_op` |
-| `buffer_restore_mismatch`, uV, 10 samples | 100 max | 9.2 to 93.0 | | | `buffer_op` |
-| `qref_slope`, fC | 4 max | 3.23 | 3.57 | 3.00 | `qref_slope` |
-| `rz_charge`, fC | 2 max | 0.0049 | 0.0020 | 0.0073 | `rz_charge` |
+| `buffer_restore`, uV | 100 max | 2.9 | 8.2 | 75.7 | `buffer_op` |
+| `buffer_restore_mismatch`, uV, 10 samples | 100 max | 4.9 to 95.6 | | | `buffer_op` |
+| `qref_slope`, fC | 4 max | 0.655 | 0.625 | 0.903 | `qref_slope` |
+| `rz_charge`, fC | 2 max | 0.14 | 0.41 | 0.11 | `rz_charge` |
 | `steer_return`, fC | 0.1 max | 0.0060 | 0.0117 | 0.0032 | `steer_charge` |
 | `comparator_resolve`, ns | 10 max | 0.66 | 1.93 | 0.45 | `cmp_delay` |
 | `steer_return_mismatch`, fC, 10 samples | 0.1 max | 0.0057 to 0.0062 | | | `steer_charge` |
 | `integrator_gm`, uS | 14 to 26 | 19.76 | 20.17 | 19.68 | `integ_gm` |
-| `vrefhi_load`, nA | +-40 | 10.6 | 9.1 | 12.7 | `loop_pin` |
-| `vreflo_load`, nA | +-40 | -10.5 | -9.2 | -12.8 | `loop_pin` |
-| `decision_errors` | 0 max | 0 of 254 | 0 of 249 | 0 of 254 | `loop_pin` |
+| `vrefhi_load`, nA | +-40 | 10.0 | 9.0 | 13.0 | `loop_pin` |
+| `vreflo_load`, nA | +-40 | -9.9 | -8.8 | -12.9 | `loop_pin` |
+| `decision_errors` | 0 max | 0 of 251 | 0 of 249 | 0 of 251 | `loop_pin` |
 
-`decision_errors` counts the decisions whose sign disagrees with `vint - vrefhi` at the latching edge where that difference exceeds 1 mV. The top-level decks run at ngspice's default `reltol` (1e-3) with a 10 ns step limit. The block benches were also run outside CI at five crossings of process, supply, temperature and passives (`doc/crossings.rst`). Every row is met there except `qref_slope` at ff, 1.98 V, 85 C with high R and C (5.27 fC), which stands in `signoff/pending`.
+`qref_slope` meters the reference core's pin alone, because `XCFF` on the pin takes its share of the sensor ramp as pin capacitance, not as charge per decision. At the 10 pF full-scale slope (5 uA into 10 pF, the third slope point of `model/decks/qref.sp`) the charge rises by 1.45, 1.34 and 1.80 fC at tt, ss_cold and ff_hot over that of a still pin, against 6.64 fC at tt before the feed-forward. `rz_charge` is the charge that flows back into the held pin in the period after a draw, as `XCFF`'s switched plate settles on the dummy fold; it rose from 0.005 fC to at most 0.41 fC and is returned charge, not a draw. `decision_errors` counts the decisions whose sign disagrees with `vint - vrefhi` at the latching edge where that difference exceeds 1 mV. The top-level decks run at ngspice's default `reltol` (1e-3) with a 10 ns step limit. The block benches were also run outside CI at five crossings of process, supply, temperature and passives (`make crossings` at 478c316, `doc/crossings.rst`), and every row is met there, `qref_slope` with 0.63 to 1.10 fC.
 
-In power-down at ff_hot, `powerdown` prints 338 nA into `vdd`, 0.7 nA into `vdig`, 0.2 nA from `vdump`, 1.3 nA from `vret`, 2.6 nA from each of `vrefhi` and `vreflo` and 4.5 nA into the pin. Split by block (on a copy of the blocks held in power-down), `refcore` takes 306 nA, which is the off current of its wide output stage, `v2i` 19 nA, `cmp` 7 nA and the others under 1 nA each.
+In power-down at ff_hot, `powerdown` prints 338 nA into `vdd`, 0.7 nA into `vdig`, 0.2 nA from `vdump`, 1.3 nA from `vret`, 2.6 nA from each of `vrefhi` and `vreflo` and 6.8 nA into the pin. Split by block (on a copy of the blocks held in power-down), `refcore` takes 306 nA, which is the off current of its wide output stage, `v2i` 19 nA, `cmp` 7 nA and the others under 1 nA each.
 
-Supply current while converting 5 uA at tt is 432 uA. A top-level run of one converter (`loop_pin`, 80 us, that is the wake and one 256-cycle window) took 248 s of CPU time on one core at tt with the extracted core, timed around `signoff sim signoff/insigma.toml loop_pin --corner tt --samples 0` on an otherwise idle machine. The whole `.ci/run` of 6d6bfe2 took 28.4 minutes on 8 cores (184 CPU minutes): 1445 s for the rows, 253 s for the planted faults, and the rest for the build, the measurement tests and `refcore`. Measured from each run's deck and log times in that run, `loop_pin` took 55.5 minutes over its 13 runs (4.7 at most), `loop_count` (two converters, 80 us) 38.9 minutes over 3 runs (14.1 at most), `wake` (two converters, 80 us) 38.1 minutes over 3 runs (13.2 at most), `model_agree` 16.8 minutes and `model_inl` 10.7 minutes over 3 runs each, which is 160 of the 173 minutes that the benches took. Every other bench took under 3.5 minutes in all. The `.ci/run` of a6443bf took 28.8 minutes (182 CPU minutes, faults 277 s). The earlier runs took 22.0 minutes (eb7a156, 118 CPU minutes, before the model benches), 30.8 minutes (446357a) and 32.3 minutes (9e6bc2f, with `wake` at 96 us and `model_agree` running its transistor loop beside its block runs on a loaded machine).
+Supply current while converting 5 uA at tt is 437 uA, of which the dummy fold takes 5 uA. The whole `.ci/run` of b743d31 took 20.6 minutes on 8 cores on an otherwise idle machine: 955 s for the rows, 272 s for the planted faults, and the rest for the build, the measurement tests and `refcore`. Measured from each run's deck and log times in that run, the benches took these CPU minutes (one core a run):
+
+| Bench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| `loop_pin` | 13 | 40.4 | 3.2 |
+| `wake` (two converters, 80 us) | 3 | 26.1 | 9.1 |
+| `loop_count` (two converters, 80 us) | 3 | 23.5 | 8.1 |
+| `model_agree` | 3 | 13.1 | 4.6 |
+| `model_inl` | 3 | 8.1 | 2.8 |
+| `steer_charge` | 13 | 2.8 | 0.2 |
+| `logic_flow` | 1 | 2.5 | 2.5 |
+| `powerdown` | 1 | 1.8 | 1.8 |
+| `qref_slope` | 3 | 1.5 | 0.5 |
+| `cmp_delay` | 3 | 1.2 | 0.4 |
+| `buffer_op` | 13 | 0.7 | 0.1 |
+| `rz_charge` | 3 | 0.6 | 0.2 |
+| every other bench | | under 0.5 | |
+
+That is 123 CPU minutes for the rows. The same benches took 173 CPU minutes and the whole run 28.4 minutes in the `.ci/run` of 6d6bfe2. The top-level decks are unchanged since then and the circuit gained 9 devices, so the change did not make the runs shorter; the cause of the difference between the two runs was not looked into. `signoff run` skips `noise` and `model_review`, which no row uses.
 
 ## Chip model
 
@@ -134,7 +156,7 @@ The parameters come from block decks in `model/decks/` that `model/extract.py` r
 
 | Deck | Blocks | Parameters |
 |---|---|---|
-| `qref.sp` | `cbuf` (`cbuf_gm`, extracted `refcore`), `v2i` | Q0, k1, k2 from pin slopes of 0, 5 uA into 20 pF and 5 uA into 10 pF, kv from the pin at 0.27 and 0.43 V, kd, kr, kp |
+| `qref.sp` | `cbuf_gm`, extracted `refcore`, `v2i` | Q0, k1, k2 from pin slopes of 0, 5 uA into 20 pF and 5 uA into 10 pF, kv from the pin at 0.27 and 0.43 V, kd, kr, kp, all metered at the reference core's pin, and the macro's own pin capacitance `cpin_macro` metered at `cbuf_gm`'s pin |
 | `integ.sp` | `integ`, `v2i` | offset, Gm fitted over +-0.3 V, Cint at 1 MHz |
 | `steer.sp` | `steer`, `v2i` | R and Cc at 100 kHz, charge per decision from the current out of `vret` |
 | `cmp.sp` | `cmp`, `v2i` | delay from `ph` to `take` at 10 mV |
