@@ -129,8 +129,9 @@ the real-number model with parameters extracted in the same run.
        instead of the pin, which adds 0.43 pF of top-plate capacitance. On a
        patched copy of b743d31 (``signoff sim`` at tt, outside CI) it gave
        0.475 fC/mV and 0.409 / 0.236 / 0.133 %FS, so the model carries the
-       sharing term, and the fault's entry in ``signoff/insigma.toml`` must
-       fail the row ``inl`` in every ``signoff run``. Before the feed-forward,
+       sharing term. Its entry in ``signoff/insigma.toml`` fails the row
+       ``inl`` in every ``signoff run``: 0.370 to 0.412 %FS over the corners
+       in the ``.ci/run`` of e3b15c8, caught. Before the feed-forward,
        300 fF added from the top plate to ground moved the INL at tt from
        0.154 to 0.403 %FS at 10 pF (working tree of 2026-12-22).
    * - R8

@@ -66,7 +66,7 @@ The 2 pF on `vdump` closes the top plate's charge on chip at every restore and a
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit b743d31 on 2026-12-23, with an empty HOME and a copy of `shared/` beside it, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt, and ended SIGNOFF PASS. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The Source column says where a figure comes from: "extracted" means that the reference core (`refcore`) is simulated from its Magic extraction (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, "model" means the real-number model with parameters from block runs of the same kind at that corner, and "logic" means the controller's RTL or netlist. Note that the tool labels every transistor figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
+The figures below come from `.ci/run` on a clean clone of commit b743d31 on 2026-12-23, with an empty HOME and a copy of `shared/` beside it, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt, and ended SIGNOFF PASS. The clean-clone run of e3b15c8, which adds the planted fault `cbuf_gm_ff_top` and changes only documents besides, printed the same figures for every row. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The Source column says where a figure comes from: "extracted" means that the reference core (`refcore`) is simulated from its Magic extraction (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, "model" means the real-number model with parameters from block runs of the same kind at that corner, and "logic" means the controller's RTL or netlist. Note that the tool labels every transistor figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ The counts in 256 cycles follow Qref, which moves with the MIM corner (1619.7 fC
 
 `signoff/refcore.toml` judges the drawn core alone in the same run, and ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, 9633 um2, and the planted layout fault caught by LVS. The feed-forward capacitors `XCFF` and `XCBAL`, their switches and the dummy fold are in `cbuf_gm` (`analog/cbuf_gm.spice`), the buffer's first stage, which is not drawn. `refcore` and its layout are unchanged, and so is `doc/refcore_layout.png`.
 
-`signoff/insigma.toml` plants four faults, each a patch in `tests/faults/` that signoff applies to a copy of the project and whose first lines say that it is a deliberate test bug: a decimal slip in the V2I's Miller capacitor (`v2i_cc_decimal`, caught by `v2i_phase_margin`), the integrator's inputs swapped on its instance line (`afe_integ_inputs`, caught by `model_agreement`), `XCFF` tied to the top plate instead of the pin (`cbuf_gm_ff_top`, caught by `inl`, 0.409 %FS at tt on a patched copy), and the count taken without the window's last decision (`ctrl_last_decision`, caught by `logic_bench`). `signoff/refcore.toml` plants a Cref unit drawn without its via3 column (`refcore_mim_via3`, caught by LVS).
+`signoff/insigma.toml` plants four faults, each a patch in `tests/faults/` that signoff applies to a copy of the project and whose first lines say that it is a deliberate test bug: a decimal slip in the V2I's Miller capacitor (`v2i_cc_decimal`, caught by `v2i_phase_margin`), the integrator's inputs swapped on its instance line (`afe_integ_inputs`, caught by `model_agreement`), `XCFF` tied to the top plate instead of the pin (`cbuf_gm_ff_top`, caught by `inl` with 0.370 to 0.412 %FS over the corners in the `.ci/run` of e3b15c8), and the count taken without the window's last decision (`ctrl_last_decision`, caught by `logic_bench`). `signoff/refcore.toml` plants a Cref unit drawn without its via3 column (`refcore_mim_via3`, caught by LVS).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -142,7 +142,7 @@ Supply current while converting 5 uA at tt is 437 uA, of which the dummy fold ta
 | `rz_charge` | 3 | 0.6 | 0.2 |
 | every other bench | | under 0.5 | |
 
-That is 123 CPU minutes for the rows. The same benches took 173 CPU minutes and the whole run 28.4 minutes in the `.ci/run` of 6d6bfe2. The top-level decks are unchanged since then and the circuit gained 9 devices, so the change did not make the runs shorter; the cause of the difference between the two runs was not looked into. `signoff run` skips `noise` and `model_review`, which no row uses.
+That is 123 CPU minutes for the rows. The `.ci/run` of e3b15c8, with the fourth planted fault, took 22.8 minutes: 1040 s for the rows and 314 s for the faults, of which the new fault's `model_inl` at three corners took 313 s beside the others. The same benches took 173 CPU minutes and the whole run 28.4 minutes in the `.ci/run` of 6d6bfe2. The top-level decks are unchanged since then and the circuit gained 9 devices, so the change did not make the runs shorter; the cause of the difference between the two runs was not looked into. `signoff run` skips `noise` and `model_review`, which no row uses.
 
 ## Chip model
 
