@@ -64,9 +64,9 @@ foreach r 145Meg 290k 145k
   echo "point rsens=$r dump=0.35 rdump=100 q_fc=$&q_fc v_open=$&vend"
   if k = 0
     meas tran qff integ i(vff) from=0.255u to=0.45u
-    meas tran vfirst find v(pin_ext) at=0.255u
-    meas tran vlast find v(pin_ext) at=0.45u
-    let cpin_macro = qff/(vlast - vfirst)*1e12
+    meas tran vff_start find v(pin_ext) at=0.255u
+    meas tran vff_end find v(pin_ext) at=0.45u
+    let cpin_macro = qff/(vff_end - vff_start)*1e12
     echo "cpin_macro_pf = $&cpin_macro"
   end
   let start[k] = vstart
