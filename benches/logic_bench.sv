@@ -288,6 +288,15 @@ module logic_bench;
     $display("logic_bench: %s: en rises, window %0d, %.2f uA, %.0f pF", name, cycles, sensor_ua(), cpin * 1e12);
   endtask
 
+  // Change the window length a number of cycles into the running window
+  task automatic change_window(input int cycles, input int length);
+    repeat (cycles) @(posedge clk);
+    @(negedge clk);
+    $display("logic_bench: %s: window %0d to %0d after %0d cycles of window %0d", label, window, length, cycles,
+             windows_seen + 1);
+    window = length[15:0];
+  endtask
+
   // Wait for a number of windows, or give up
   task automatic wait_windows(input int windows, input int limit);
     int waited;
@@ -444,17 +453,11 @@ module logic_bench;
     // Shorten and lengthen the window in a window
     wake("length change", 362.5e3, 20e-12, 200, 0);
     wait_windows(1, 2000);
-    repeat (150) @(posedge clk);
-    @(negedge clk);
-    window = 16'd50;
-    $display("logic_bench: %s: window 200 to 50 after 150 cycles of window %0d", label, windows_seen + 1);
+    change_window(150, 50);
     wait_windows(3, 2000);
     check_length(2, 200);
     check_length(3, 50);
-    repeat (20) @(posedge clk);
-    @(negedge clk);
-    window = 16'd120;
-    $display("logic_bench: %s: window 50 to 120 after 20 cycles of window %0d", label, windows_seen + 1);
+    change_window(20, 120);
     wait_windows(6, 2000);
     check_length(4, 50);
     check_length(5, 120);
