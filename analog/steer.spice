@@ -1,5 +1,5 @@
 * Insigma inner-loop current steering
-.subckt steer vdd vss vint vret ph take ib loop_rst bias_en
+.subckt steer vdd vss vint vret ph take ib loop_rst bias_en range_sel
 
 * Power down
 * Each bias gate is pulled to its off rail, so no device is left on a floating gate.
@@ -7,9 +7,21 @@ XMPE en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XMNE en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ logic size
 XMOFF1 ib en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls ib to vss
 
-* steering current, 0.72 of ib
+* steering current, 0.72 of ib in range 0 and 0.18 in range 1
+* The sink is four equal units, so the fraction beta of Qref stays the same when range 1 takes one Cref unit.
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA diode, long for matching
-XMS sink ib vss vss sky130_fd_pr__nfet_01v8 W=3.6 L=4 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 3.6 uA by width ratio
+XMS1 sink ib vss vss sky130_fd_pr__nfet_01v8 W=0.9 L=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.9 uA unit, on in both ranges
+XMS2 sink ib3 vss vss sky130_fd_pr__nfet_01v8 W=0.9 L=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.9 uA unit, range 0 only
+XMS3 sink ib3 vss vss sky130_fd_pr__nfet_01v8 W=0.9 L=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.9 uA unit, range 0 only
+XMS4 sink ib3 vss vss sky130_fd_pr__nfet_01v8 W=0.9 L=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.9 uA unit, range 0 only
+
+* range select
+* In range 1 the gates of three sink units are taken from ib and pulled to vss. In power-down ib3
+* follows ib to vss in either range.
+XMPRB range_b range_sel vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
+XMNRB range_b range_sel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XMRP ib range_b ib3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the gate voltage, no current flows
+XMRO ib3 range_sel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns three units off in range 1
 
 * steering switches
 * The sink stays on in both states, so its drain only moves between node n and
@@ -44,4 +56,5 @@ C3 sink vss 2f
 C4 steer_on vss 1f
 C5 steer_off vss 1f
 C6 ib vss 2f
+C7 ib3 vss 2f
 .ends steer

@@ -3,7 +3,7 @@
 .include analog/cbuf_gm.spice
 .include benches/refs.spice
 
-.param cpin=20p tk=0
+.param cpin=20p tk=0 range=0
 
 * Supply the references and bias
 Vdd vdd 0 {vdd}
@@ -24,13 +24,17 @@ Rph tk_s ph 200
 Vrst rst_s 0 0
 Rrst rst_s loop_rst 200
 
+* full-scale range
+Vrange range_s 0 {range*vdd}
+Rrange range_s range_sel 200
+
 * Hold the pin at the set point at DC only
 Cpin pin 0 {cpin}
 Rpin pin lo_s 1G
 
 * Break the loop at both first-stage inputs
 Xgm vdd 0 vrefhi vreflo pin top_in bot_in sel o1 ib_cbuf vdd cbuf_gm
-Xcore vdd 0 o1 top bot pin vdump ph take loop_rst sel ib_ref vdd refcore
+Xcore vdd 0 o1 top bot pin vdump ph take loop_rst sel ib_ref vdd range_sel refcore
 Lbot bot bot_in 1T
 Cbot bot_in inj 1T
 Vinj inj 0 dc 0 ac 1
@@ -43,33 +47,45 @@ set wr_singlescale
 set wr_vecnames
 let ugf2 = 0
 let a0 = 0
-foreach phase 0 1
-  if $phase = 0
-    set label = 1
+
+* range 0 figures plain, range 1 figures with prefix r1_
+foreach range 0 1
+  if $range = 0
+    set prefix = ""
   else
-    set label = 2
+    set prefix = "r1_"
   end
-  foreach c 10p 20p 40p
-    alterparam tk = $phase
-    alterparam cpin = $c
-    reset
-    echo "running phase $label with $c on the pin"
-    ac dec 40 1 2G
-    let lg = -(v(bot) - v(top))
-    let lgdb = db(lg)
-    let lgph = 180/pi*cph(lg)
-    wrdata buffer_loop_ph{$phase}_{$c}.txt lgdb lgph
-    meas ac ugf when lgdb=0 fall=1
-    meas ac phu find lgph when lgdb=0 fall=1
-    meas ac gdc find lgdb at=10
-    let pm = 180 + phu
-    echo "phase $label, $c: pm $&pm deg, ugf $&ugf Hz, dc $&gdc dB"
-    echo "pm{$label}_{$c}_deg = $&pm"
+  alterparam range = $range
+  foreach phase 0 1
     if $phase = 0
-      let a0 = gdc
+      set label = 1
     else
-      if $c = 20p
-        let ugf2 = ugf/1e6
+      set label = 2
+    end
+    foreach c 10p 20p 40p
+      alterparam tk = $phase
+      alterparam cpin = $c
+      reset
+      echo "running range $range, phase $label with $c on the pin"
+      ac dec 40 1 2G
+      let lg = -(v(bot) - v(top))
+      let lgdb = db(lg)
+      let lgph = 180/pi*cph(lg)
+      wrdata {$prefix}buffer_loop_ph{$phase}_{$c}.txt lgdb lgph
+      meas ac ugf when lgdb=0 fall=1
+      meas ac phu find lgph when lgdb=0 fall=1
+      meas ac gdc find lgdb at=10
+      let pm = 180 + phu
+      echo "range $range, phase $label, $c: pm $&pm deg, ugf $&ugf Hz, dc $&gdc dB"
+      echo "{$prefix}pm{$label}_{$c}_deg = $&pm"
+      if $range = 0
+        if $phase = 0
+          let a0 = gdc
+        else
+          if $c = 20p
+            let ugf2 = ugf/1e6
+          end
+        end
       end
     end
   end

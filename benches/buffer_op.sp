@@ -1,6 +1,7 @@
 * Charge buffer restore accuracy
 .include analog/cbuf.spice
 .include benches/refs.spice
+.param range=0
 
 * Supply the references and bias
 Vdd vdd 0 {vdd}
@@ -23,10 +24,14 @@ Cpin pin 0 20p
 Vph ph_s 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 Rph ph_s ph 500
 Rrst loop_rst 0 500
+
+* full-scale range
+Vrange range_s 0 {range*vdd}
+Rrange range_s range_sel 200
 Vtk tk_s 0 pwl(0 0 0.76u 0 0.761u {vdd} 0.876u {vdd} 0.877u 0)
 Rtk tk_s take 500
 
-Xbuf vdd 0 vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref vdd cbuf
+Xbuf vdd 0 vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref vdd range_sel cbuf
 
 .control
 set num_threads=1

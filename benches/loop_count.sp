@@ -1,7 +1,8 @@
-Insigma loop count at 4.0 and 2.0 uA
+Insigma loop count at 4.0 and 2.0 uA, or 1.0 and 0.5 uA in range 1
 .include analog/afe.spice
 .include benches/chip.spice
 .include benches/refs.spice
+.param range=0
 
 * supplies
 vsup vdd 0 {vdd}
@@ -17,21 +18,21 @@ rrst rst_src rst_n 1k
 ven en_src 0 pwl(0 0 500n 0 501n {vdd})
 ren en_src en 1k
 
-* 4.0 uA: (1.8 V - 0.35 V) / 362.5 kOhm
+* 4.0 uA: (1.8 V - 0.35 V) / 362.5 kOhm, a quarter of that in range 1
 xrefs4 0 vrefhi4 vreflo4 vdump4 vret4 bench_refs
-rsens4 sensor pin4 362.5k
+rsens4 sensor pin4 {362.5k*(1+3*range)}
 cpin4 pin4 0 20p
 
 * 2.0 uA
 xrefs2 0 vrefhi2 vreflo2 vdump2 vret2 bench_refs
-rsens2 sensor pin2 725k
+rsens2 sensor pin2 {725k*(1+3*range)}
 cpin2 pin2 0 20p
 
 * both conversions side by side
 xchips vdd vdig 0
 + clk4 rst_n en pin4 vrefhi4 vreflo4 vdump4 vret4 count4 ready4 done4
 + clk2 rst_n en pin2 vrefhi2 vreflo2 vdump2 vret2 count2 ready2 done2
-+ insigma_chip_pair window_a=256 window_b=256
++ insigma_chip_pair window_a=256 window_b=256 range_a={range} range_b={range}
 
 .control
 set num_threads=1

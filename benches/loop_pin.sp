@@ -1,8 +1,8 @@
-Insigma pin set point and supply current at 5 uA
+Insigma pin set point and supply current at 5 uA, or 1.25 uA in range 1
 .include analog/afe.spice
 .include benches/chip.spice
 .include benches/refs.spice
-.param rdump=100
+.param rdump=100 range=0
 
 * supplies
 vsup vdd 0 {vdd}
@@ -23,14 +23,14 @@ vmeter_hi vrefhi_src vrefhi 0
 vmeter_lo vreflo_src vreflo 0
 vmeter_ret vret_src vret 0
 
-* 5.0 uA: (1.8 V - 0.35 V) / 290 kOhm
-rsens sensor pin 290k
+* 5.0 uA: (1.8 V - 0.35 V) / 290 kOhm, a quarter of that in range 1
+rsens sensor pin {290k*(1+3*range)}
 cpin pin 0 20p
-xchip vdd vdig 0 clk rst_n en pin vrefhi vreflo vdump vret count ready done insigma_chip window=256
+xchip vdd vdig 0 clk rst_n en pin vrefhi vreflo vdump vret count ready done insigma_chip window=256 range={range}
 
 .control
 set num_threads=1
-save pin vreflo vrefhi count vsup#branch vmeter_hi#branch vmeter_lo#branch vmeter_ret#branch
+save pin vreflo vrefhi vdump count vsup#branch vmeter_hi#branch vmeter_lo#branch vmeter_ret#branch
 save xchip.xmacro.ph xchip.xmacro.xafe.vint xchip.xmacro.xafe.take xchip.xmacro.xafe.xcmp.out1 xchip.xmacro.xafe.xcmp.out2
 * A 10 ns step limit cut the run time by a fifth and moved no count or decision in loop_pin.
 tran 10n 80u
@@ -55,6 +55,18 @@ echo "n5 = $&n5"
 echo "ihi_na = $&ihi_na"
 echo "ilo_na = $&ilo_na"
 echo "iret_ua = $&iret_ua"
+
+* sample vdump at the end of each restore, 2 ns before ph rises, over the window
+let vdump_sum = 0
+let edge = 60
+while edge lt 316
+  let t_end = edge*250e-9 - 2e-9
+  meas tran vdump_end find v(vdump) at=$&t_end
+  let vdump_sum = vdump_sum + vdump_end
+  let edge = edge + 1
+end
+let vdump_mv = (vdump_sum/256 - 0.35)*1000
+echo "vdump_mv = $&vdump_mv"
 
 * write ph, take and the comparator input for the decision check in benches/pick.py
 * wrdata keeps 9 digits unless numdgt is raised, which also changes print, so it comes last.

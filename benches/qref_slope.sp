@@ -1,7 +1,7 @@
 * Reference charge against pin slope
 .include benches/refs.spice
 
-.param rsens=290k v0=0.43 dump_level=0.35 rdump=100
+.param rsens=290k v0=0.43 dump_level=0.35 rdump=100 range=0
 
 * Supply the references and bias
 Vdd vdd 0 {vdd}
@@ -25,6 +25,10 @@ Vmeas pin_ext pin 0
 Vph ph_s 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 Rph ph_s ph 500
 Rrst loop_rst 0 500
+
+* full-scale range
+Vrange range_s 0 {range*vdd}
+Rrange range_s range_sel 200
 Vtk tk_s 0 pwl(0 0 0.26u 0 0.261u {vdd} 0.376u {vdd} 0.377u 0)
 Rtk tk_s take 500
 
@@ -35,7 +39,7 @@ Rtk tk_s take 500
 * The feed-forward capacitor of cbuf_gm stays on the pin in both phases and takes no charge per
 * decision, but metered with the draw it would add its share of the sensor ramp.
 Xgm vdd 0 vrefhi vreflo pin_ext top bot sel o1 ib_cbuf vdd cbuf_gm
-Xcore vdd 0 o1 top bot pin vdump ph take loop_rst sel ib_ref vdd refcore
+Xcore vdd 0 o1 top bot pin vdump ph take loop_rst sel ib_ref vdd range_sel refcore
 
 * Resolve the charge to 0.1 fC
 * At the default tolerances and a 0.2 ns step, q_lo_fc was off by up to 5 fC and dq_fc by up to 7 fC from a converged run.

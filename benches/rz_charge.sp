@@ -1,6 +1,7 @@
 * Return-to-zero drive: charge leaving the pin on decisions 1,0,0,1,0
 .include analog/cbuf.spice
 .include benches/refs.spice
+.param range=0
 
 * Supplies, references and bias as from the V2I
 Vdd vdd 0 {vdd}
@@ -20,15 +21,19 @@ Rph ph_s ph 200
 Vrst rst_s 0 pwl(0 {vdd} 450n {vdd} 451n 0)
 Rrst rst_s loop_rst 200
 
+* full-scale range
+Vrange range_s 0 {range*vdd}
+Rrange range_s range_sel 200
+
 * vint forced 5 mV above or below vrefhi, changed at each falling ph edge,
 * for decisions at 500, 750, 1000, 1250 and 1500 ns of 1, 0, 0, 1, 0
 Vint int_s 0 pwl(0 0.755 625n 0.755 626n 0.745 1125n 0.745 1126n 0.755 1375n 0.755 1376n 0.745)
 Rint int_s vint 1k
 
 * Blocks as in the front end, without the integrator, which vint replaces
-Xbuf vdd 0 vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref vdd cbuf
+Xbuf vdd 0 vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref vdd range_sel cbuf
 Xcmp vdd 0 vint vrefhi ph loop_rst take dec ib_cmp vdd cmp
-Xsteer vdd 0 vint vret ph take ib_steer loop_rst vdd steer
+Xsteer vdd 0 vint vret ph take ib_steer loop_rst vdd range_sel steer
 Ctake take 0 40f
 Cdec dec 0 5f
 

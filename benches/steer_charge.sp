@@ -1,4 +1,5 @@
 Steering cell charge return
+.param range=0
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -19,6 +20,10 @@ Rph phs ph 200
 * loop reset over the first two periods
 Vrst rsts 0 PWL(0 {vdd} 490n {vdd} 491n 0)
 Rrst rsts loop_rst 200
+
+* full-scale range
+Vrange range_s 0 {range*vdd}
+Rrange range_s range_sel 200
 
 * decisions, 25 of 32 periods, take from 10 ns after ph rises until ph falls
 Vtake takes 0 PWL(0 0 510n 0 511n {vdd} 625n {vdd} 626n 0 760n 0 761n {vdd} 875n {vdd} 876n 0 
@@ -50,7 +55,10 @@ Bhold vint holds I = (v(vint) - v(holds)) * (5e-8 + 1e-4*exp(-time/2u))
 
 * device under test, vint current through a meter
 Vmeter vint vint_cell 0
-Xdut vdd 0 vint_cell vret ph take ib loop_rst vdd steer
+Xdut vdd 0 vint_cell vret ph take ib loop_rst vdd range_sel steer
+
+* range as a vector for the control section
+.csparam range_set={range}
 
 * tight charge tolerance, the figure is a few aC per period out of 0.4 pC moved
 .option reltol=1e-5 chgtol=1e-17 abstol=1e-14
@@ -69,27 +77,6 @@ let q_prev_fc = abs(qprev)/32*1e15
 echo "q_fc = $&q_fc"
 echo "q_prev_fc = $&q_prev_fc"
 
-* charge per decision above the return current, averaged over the last 25 decisions
-let qsum = 0
-let ndec = 0
-let k = 96
-while k lt 128
-  let tstart = k*250e-9
-  let tstop = tstart + 135e-9
-  let tbase = tstart - 2e-9
-  meas tran qwin INTEG iin FROM=$&tstart TO=$&tstop
-  meas tran ibase FIND iin AT=$&tbase
-  meas tran tkmax MAX v(take) FROM=$&tstart TO=$&tstop
-  if tkmax gt 0.9
-    let qsum = qsum - (qwin - ibase*135e-9)
-    let ndec = ndec + 1
-  end
-  let k = k + 1
-end
-let qs_fc = qsum/ndec*1e15
-echo "decisions = $&ndec"
-echo "qs_fc = $&qs_fc"
-
 * node n below vret
 let drop = v(vret) - v(xdut.n)
 meas tran vdrop AVG drop FROM=24u TO=32u
@@ -100,5 +87,45 @@ echo "vn_mv = $&vn_mv"
 meas tran iavg AVG i(vdd) FROM=24u TO=32u
 let idd_ua = abs(iavg)*1e6
 echo "idd_ua = $&idd_ua"
+
+* charge per decision above the return current, averaged over the last 25 decisions
+* In range 1 the same charge is then taken again in range 0, for the fraction of Qref that range 1 keeps.
+set passes = ( 0 )
+if range_set > 0.5
+  set passes = ( 0 1 )
+end
+foreach pass $passes
+  if $pass = 1
+    alterparam range = 0
+    reset
+    tran 0.5n 32u
+    let iin = -i(vmeter)
+  end
+  let qsum = 0
+  let ndec = 0
+  let k = 96
+  while k lt 128
+    let tstart = k*250e-9
+    let tstop = tstart + 135e-9
+    let tbase = tstart - 2e-9
+    meas tran qwin INTEG iin FROM=$&tstart TO=$&tstop
+    meas tran ibase FIND iin AT=$&tbase
+    meas tran tkmax MAX v(take) FROM=$&tstart TO=$&tstop
+    if tkmax gt 0.9
+      let qsum = qsum - (qwin - ibase*135e-9)
+      let ndec = ndec + 1
+    end
+    let k = k + 1
+  end
+  if $pass = 0
+    let qs_fc = qsum/ndec*1e15
+    echo "decisions = $&ndec"
+    echo "qs_fc = $&qs_fc"
+    set qs_first = "$&qs_fc"
+  else
+    let beta_ratio = $qs_first/(qsum/ndec*1e15)
+    echo "beta_ratio = $&beta_ratio"
+  end
+end
 .endc
 .end

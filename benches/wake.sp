@@ -2,6 +2,7 @@ Insigma wake to first valid window
 .include analog/afe.spice
 .include benches/chip.spice
 .include benches/refs.spice
+.param range=0
 
 * supplies
 vsup vdd 0 {vdd}
@@ -19,17 +20,17 @@ ren en_src en 1k
 
 * pins start at the sensor supply, as after power-down
 xrefs5 0 vrefhi5 vreflo5 vdump5 vret5 bench_refs
-rsens5 sensor pin5 290k
+rsens5 sensor pin5 {290k*(1+3*range)}
 cpin5 pin5 0 20p
 xrefs4 0 vrefhi4 vreflo4 vdump4 vret4 bench_refs
-rsens4 sensor pin4 362.5k
+rsens4 sensor pin4 {362.5k*(1+3*range)}
 cpin4 pin4 0 20p
 
 * both conversions side by side
 xchips vdd vdig 0
 + clk5 rst_n en pin5 vrefhi5 vreflo5 vdump5 vret5 count5 ready5 done5
 + clk4 rst_n en pin4 vrefhi4 vreflo4 vdump4 vret4 count4 ready4 done4
-+ insigma_chip_pair window_a=64 window_b=64
++ insigma_chip_pair window_a=64 window_b=64 range_a={range} range_b={range}
 .ic v(pin5)=1.8 v(pin4)=1.8
 
 .control

@@ -10,12 +10,14 @@ module insigma_ctrl #(
     input  logic        en,
     input  logic [15:0] window,
     input  logic        dec,
+    input  logic        range,
     output logic [15:0] count,
     output logic        done,
     output logic        ready,
     output logic        bias_en,
     output logic        loop_rst,
-    output logic        ph
+    output logic        ph,
+    output logic        range_sel
 );
 
   typedef enum logic [1:0] {
@@ -27,16 +29,22 @@ module insigma_ctrl #(
 
   state_t state, state_next;
   logic [1:0] en_sync;
+  logic [1:0] range_sync;
   logic enabled;
   logic [5:0] wake_timer, timer_next;
   logic [15:0] remaining;
   logic [15:0] tally;
   logic phase_enable;
 
-  // Synchronise enable
+  // Synchronise enable and range
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) en_sync <= '0;
-    else en_sync <= {en_sync[0], en};
+    if (!rst_n) begin
+      en_sync <= '0;
+      range_sync <= '0;
+    end else begin
+      en_sync <= {en_sync[0], en};
+      range_sync <= {range_sync[0], range};
+    end
 
   assign enabled = en_sync[1];
 
@@ -67,6 +75,7 @@ module insigma_ctrl #(
   end
 
   // Register the analog controls
+  // range is taken with the edge that turns the bias on, so a change while converting waits for the next wake.
   // bias_en and loop_rst come from flip-flops, because a decode of two state bits that change
   // together can glitch (HOLD to SETTLE passes OFF, CONVERT to OFF passes HOLD).
   always_ff @(posedge clk or negedge rst_n)
@@ -75,11 +84,13 @@ module insigma_ctrl #(
       wake_timer <= '0;
       bias_en <= 1'b0;
       loop_rst <= 1'b0;
+      range_sel <= 1'b0;
     end else begin
       state <= state_next;
       wake_timer <= timer_next;
       bias_en <= (state_next != OFF);
       loop_rst <= (state_next == HOLD);
+      if (state == OFF && enabled) range_sel <= range_sync[1];
     end
 
   assign phase_enable = (state == SETTLE) || (state == CONVERT);
