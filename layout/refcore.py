@@ -41,29 +41,47 @@ DEVICES = [
     ("XMNI2", "n", "npinb", "npin", "vss", 0.5, 0.15, 1),
     ("XMPI4", "p", "sel", "npinb", "vdd", 1, 0.15, 1),
     ("XMNI4", "n", "sel", "npinb", "vss", 0.5, 0.15, 1),
-    ("XMPI3", "p", "gpin", "npinb", "vdd", 2, 0.15, 1),
-    ("XMNI3", "n", "gpin", "npinb", "vss", 1, 0.15, 1),
+    ("XMPI3", "p", "gpin", "npinb", "vdd", 1, 0.15, 1),
+    ("XMNI3", "n", "gpin", "npinb", "vss", 0.5, 0.15, 1),
+    ("XMPR1", "p", "gp3", "range_sel", "vdd", 3, 0.15, 1),
+    ("XMNR1", "n", "gpin3", "npinb", "vss", 0.75, 0.15, 1),
+    ("XMPR2", "p", "gpin3", "npinb", "gp3", 3, 0.15, 1),
+    ("XMNR2", "n", "gpin3", "range_sel", "vss", 0.75, 0.15, 1),
     ("XMPG3A", "p", "g3s", "draw", "vdd", 2, 0.15, 1),
     ("XMNG3A", "n", "nset", "draw", "vss", 0.5, 0.15, 1),
-    ("XMPG3B", "p", "nset", "gpin", "g3s", 2, 0.15, 1),
+    ("XMPG3B", "p", "g3t", "gpin", "g3s", 2, 0.15, 1),
     ("XMNG3B", "n", "nset", "gpin", "vss", 0.5, 0.15, 1),
+    ("XMPG3C", "p", "nset", "gpin3", "g3t", 2, 0.15, 1),
+    ("XMNG3C", "n", "nset", "gpin3", "vss", 0.5, 0.15, 1),
     ("XMPI5", "p", "nsetb", "nset", "vdd", 1, 0.15, 1),
     ("XMNI5", "n", "nsetb", "nset", "vss", 0.5, 0.15, 1),
-    ("XMPI6", "p", "gset", "nsetb", "vdd", 2, 0.15, 1),
-    ("XMNI6", "n", "gset", "nsetb", "vss", 1, 0.15, 1),
+    ("XMPI6", "p", "gset", "nsetb", "vdd", 1, 0.15, 1),
+    ("XMNI6", "n", "gset", "nsetb", "vss", 0.5, 0.15, 1),
+    ("XMPRB", "p", "range_b", "range_sel", "vdd", 0.84, 0.15, 1),
+    ("XMNRB", "n", "range_b", "range_sel", "vss", 0.42, 0.15, 1),
+    ("XMPS1", "p", "gset3", "nsetb", "vdd", 1.5, 0.15, 1),
+    ("XMNS2", "n", "gs3", "range_b", "vss", 3, 0.15, 1),
+    ("XMPS2", "p", "gset3", "range_b", "vdd", 1.5, 0.15, 1),
+    ("XMNS1", "n", "gset3", "nsetb", "gs3", 3, 0.15, 1),
     ("XMNOFF2", "n", "o1", "en_b", "vss", 0.42, 0.15, 1),
     ("XMLD", "p", "bot", "vbp", "vdd", 100, 0.5, 25),
     ("XMDR", "n", "bot", "o1", "vss", 40, 0.2, 10),
     ("XRZ", "n", "bot", None, "cz", 0.35, 7, 1),
-    ("XMSP", "n", "pin", "gpin", "top", 8, 0.15, 2),
-    ("XMSS", "n", "vdump", "gset", "top", 16, 0.15, 4),
+    ("XMSP", "n", "pin", "gpin", "top", 2, 0.15, 1),
+    ("XMSS", "n", "vdump", "gset", "top", 4, 0.15, 1),
+    ("XMSP3", "n", "pin", "gpin3", "top3", 6, 0.15, 3),
+    ("XMSS3", "n", "vdump", "gset3", "top3", 12, 0.15, 3),
     ("XMSR", "n", "pin", "gpre", "vdump", 4, 0.15, 1),
 ]
 
-# Draw S_pin mirrored, so that its top lane faces S_set's across one gap and both lanes are equally long
-MIRRORED = {"XMSP"}
+# Draw both S_pin mirrored, so that each top-plate lane faces its S_set's across one gap and both lanes are
+# equally long
+MIRRORED = {"XMSP", "XMSP3"}
 
-PORTS = ["o1", "top", "bot", "pin", "vdump", "ph", "take", "loop_rst", "sel", "ib", "bias_en"]
+# Keep a free track between the two top-plate nets, which run side by side from the switches to Cref
+APART = {"top", "top3"}
+
+PORTS = ["o1", "top", "bot", "pin", "vdump", "ph", "take", "loop_rst", "sel", "ib", "bias_en", "range_sel"]
 
 # Row and channel geometry in um
 DIFF_Y = 1.92
@@ -76,6 +94,7 @@ CC = 13.0
 MARGIN = 1.5
 INSET = 1.0
 STRIP = 1.2
+WIRE = 0.6
 
 
 def nm(value):
@@ -321,9 +340,14 @@ def main():
                 continue
             weight.setdefault(net, [0, 0])[device[1] == "p"] += 1
     nets = sorted(weight, key=lambda net: (-(weight[net][1] - weight[net][0]) / sum(weight[net]), net))
+    slots = []
+    for net in reversed(nets):
+        if slots and {slots[-1], net} == APART:
+            slots.append(None)
+        slots.append(net)
     channel_bottom = height["n"]
-    track_y = {net: snap(channel_bottom + 0.5 + i * TRACK) for i, net in enumerate(reversed(nets))}
-    channel_top = channel_bottom + 0.5 + len(nets) * TRACK + 0.1
+    track_y = {net: snap(channel_bottom + 0.5 + i * TRACK) for i, net in enumerate(slots) if net}
+    channel_top = channel_bottom + 0.5 + len(slots) * TRACK + 0.1
     p_base = channel_top + height["p"]
     row_of = {"n": Row(0.0, 1), "p": Row(p_base, -1)}
 
@@ -364,10 +388,11 @@ def main():
     # place the capacitors beyond the rows
     xcc_left = x_end + 1.0
     xcc_top = channel_bottom - 2.5
-    top_bar = xcc_left + CC + 2 * MARGIN + 2.5
-    sheet_left = top_bar + 3.0
+    top_drop = xcc_left + CC + 2 * MARGIN + 2.5
+    sheet_left = top_drop + 3.0
     center = snap((channel_bottom + channel_top) / 2)
-    drops = {"o1": x_end + 3.0, "cz": x_end + 5.0, "top": top_bar, "bot": sheet_left - 1.0}
+    drops = {"o1": x_end + 3.0, "cz": x_end + 5.0, "top3": top_drop, "top": top_drop + 1.0,
+             "bot": sheet_left - 1.0}
 
     # route every column to its track
     span = {}
@@ -401,7 +426,7 @@ def main():
     square("via3", x, pad, 0.2)
     box("met4", x - 0.3, pad + 0.25, x + 0.3, cap_top - INSET - 0.5)
 
-    # draw Cref as a 2 x 2 array on one bottom plate, top plates joined on the switch side
+    # draw Cref as a 2 x 2 array on one bottom plate
     gap = 2.0
     low = center - gap / 2 - CREF
     units = [(sheet_left + MARGIN + i * (CREF + gap), low + j * (CREF + gap)) for i in range(2) for j in range(2)]
@@ -411,12 +436,26 @@ def main():
     # in parallel with Cref. The capm plate itself spreads the charge, so one edge contact is enough.
     for ux, uy in units:
         mim(ux, uy, CREF, strip=STRIP)
-    for j in range(2):
-        uy = low + j * (CREF + gap) + CREF / 2
-        box("met4", top_bar - 0.3, uy - 1.0, sheet_left + MARGIN + INSET, uy + 1.0)
-        box("met4", sheet_left + MARGIN + INSET, uy - 1.0, sheet_left + MARGIN + CREF + gap + INSET, uy + 1.0)
-    box("met4", top_bar - 0.3, low + CREF / 2 - 1.0, top_bar + 0.3, low + CREF * 1.5 + gap + 1.0)
-    stack(drops["top"], track_y["top"], 4)
+
+    # join XCR1, the lower left unit, straight along the top track
+    ux, uy = units[0]
+    x, y = drops["top"], track_y["top"]
+    assert uy + INSET + WIRE / 2 <= y <= uy + CREF - INSET - WIRE / 2, "top track misses the XCR1 strip"
+    stack(x, y, 4)
+    box("met4", x - 0.25, y - WIRE / 2, ux + INSET + STRIP / 2, y + WIRE / 2)
+
+    # join the other three along the row gap
+    x, y = drops["top3"], track_y["top3"]
+    stack(x, y, 4)
+    box("met4", x - WIRE / 2, min(y, center) - WIRE / 2, x + WIRE / 2, max(y, center) + WIRE / 2)
+    far = units[3][0] + INSET + STRIP / 2
+    box("met4", x - WIRE / 2, center - WIRE / 2, far + WIRE / 2, center + WIRE / 2)
+    for ux, uy in units[1:]:
+        x = ux + INSET + STRIP / 2
+        end = uy + INSET if uy > center else uy + CREF - INSET
+        box("met4", x - WIRE / 2, center, x + WIRE / 2, end)
+
+    # bring bot in on metal 3
     x, y = drops["bot"], track_y["bot"]
     stack(x, y, 3)
     box("met3", x - 0.25, y - 0.25, sheet_left, y + 0.25)
