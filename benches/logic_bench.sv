@@ -15,6 +15,8 @@ module logic_bench;
   logic en = 1'b0;
   logic [15:0] window = 16'd16;
   logic dec;
+  logic range_in = 1'b0;
+  logic range_sel;
   logic [15:0] count;
   logic done, ready, bias_en, loop_rst, ph;
 
@@ -24,18 +26,21 @@ module logic_bench;
       .en(en),
       .window(window),
       .dec(dec),
+      .range(range_in),
       .count(count),
       .done(done),
       .ready(ready),
       .bias_en(bias_en),
       .loop_rst(loop_rst),
-      .ph(ph)
+      .ph(ph),
+      .range_sel(range_sel)
   );
 
   insigma_model front_end (
       .ph(ph),
       .loop_rst(loop_rst),
       .bias_en(bias_en),
+      .range_sel(range_sel),
       .dec(dec)
   );
 
@@ -58,6 +63,8 @@ module logic_bench;
   int ref_length = 0;
   bit ref_ready = 0;
   bit ref_window_seen = 0;
+  logic [1:0] ref_range_sync = 2'b00;
+  logic ref_range = 1'b0;
 
   // Session records
   string label;
@@ -73,6 +80,7 @@ module logic_bench;
   int first_done_edge, first_done_window;
   int sequence_errors, done_errors, ready_errors, count_wake_errors, count_changes;
   int windows_seen, total_count, total_expected;
+  int range_on_edge, range_errors;
   int dones_total = 0;
   int end_edge[0:ENDS-1];
   int end_count[0:ENDS-1];
@@ -113,6 +121,8 @@ module logic_bench;
     windows_seen = 0;
     total_count = 0;
     total_expected = 0;
+    range_on_edge = -1;
+    range_errors = 0;
     ref_window_seen = 0;
     for (int i = 0; i < ENDS; i++) begin
       end_edge[i] = -1;
@@ -164,6 +174,14 @@ module logic_bench;
     end
   endtask
 
+  // Mean count of a run of finished windows, numbered from 1
+  function automatic real mean_count(input int first, input int last);
+    int total;
+    total = 0;
+    for (int i = first; i <= last; i++) total = total + end_count[i - 1];
+    return real'(total) / (last - first + 1);
+  endfunction
+
   // Record each rising clock edge after the outputs settle
   always @(posedge clk) begin : record
     int slot, previous, older, age_before, decision, reference, length;
@@ -177,14 +195,19 @@ module logic_bench;
     ph_at[slot] = ph_at[previous] + (ph === 1'b1);
     time_at[slot] = $realtime - 1.0;
 
-    // step the reference sequence with the en seen at this edge
+    // step the reference sequence with the en and range seen at this edge
+    // range is taken on the edge that leaves power-down, the one that turns the bias on.
     age_before = ref_age;
     if (!rst_n) begin
       ref_sync = 2'b00;
       ref_age = 0;
+      ref_range_sync = 2'b00;
+      ref_range = 1'b0;
     end else begin
+      if (ref_age == 0 && ref_sync[1]) ref_range = ref_range_sync[1];
       ref_age = ref_sync[1] ? ref_age + 1 : 0;
       ref_sync = {ref_sync[0], en};
+      ref_range_sync = {ref_range_sync[0], range_in};
     end
     expect_bias = ref_age >= 1;
     expect_hold = ref_age >= 1 && ref_age <= HOLD;
@@ -234,10 +257,12 @@ module logic_bench;
       if (ref_age >= HOLD + 1 && !ref_window_seen && count !== 16'd0) count_wake_errors = count_wake_errors + 1;
       if (age_before >= HOLD + 1 && ref_age >= 1 && done !== 1'b1 && count !== count_last)
         count_changes = count_changes + 1;
+      if (range_sel !== ref_range) range_errors = range_errors + 1;
 
       // follow the wake up to the power-down
       if (rise_edge >= 0 && bias_off_edge < 0) begin
         if (bias_on_edge < 0 && bias_en === 1'b1) bias_on_edge = edge_index;
+        if (range_on_edge < 0 && range_sel === 1'b1) range_on_edge = edge_index;
         if (loop_rst === 1'b1) begin
           if (hold_first < 0) hold_first = edge_index;
           hold_last = edge_index;
@@ -295,6 +320,15 @@ module logic_bench;
     $display("logic_bench: %s: window %0d to %0d after %0d cycles of window %0d", label, window, length, cycles,
              windows_seen + 1);
     window = length[15:0];
+  endtask
+
+  // Change range a number of cycles into the running window
+  task automatic change_range(input int cycles, input logic value);
+    repeat (cycles) @(posedge clk);
+    @(negedge clk);
+    $display("logic_bench: %s: range %b to %b after %0d cycles of window %0d", label, range_in, value, cycles,
+             windows_seen + 1);
+    range_in = value;
   endtask
 
   // Wait for a number of windows, or give up
@@ -357,6 +391,8 @@ module logic_bench;
           $sformatf("%0d", count_changes), count_changes == 0);
     check($sformatf("%s sequence", label), "bias_en, loop_rst and ph following 2 + 24 + 32 cycles on every edge",
           $sformatf("%0d edges differing", sequence_errors), sequence_errors == 0);
+    check($sformatf("%s range_sel", label), "the range taken at the last wake, on every edge",
+          $sformatf("%0d edges differing", range_errors), range_errors == 0);
     if (windows_seen > 1)
       check($sformatf("%s total of %0d windows", label, windows_seen),
             $sformatf("%0d draws (within 1)", total_expected), $sformatf("count %0d", total_count),
@@ -382,6 +418,7 @@ module logic_bench;
   logic [15:0] count_before;
   logic ready_before;
   int changes_before;
+  real range0_mean, range_mean;
 
   initial begin
     $display("logic_bench: reset");
@@ -497,6 +534,53 @@ module logic_bench;
     wait_windows(6, 2000);
     repeat (10) @(posedge clk);
     power_down(40);
+
+    // Count one current in range 0
+    wake("range 0", 1.6e6, 20e-12, 256, 0);
+    wait_windows(4, 2000);
+    repeat (10) @(posedge clk);
+    power_down(40);
+    range0_mean = mean_count(1, 4);
+
+    // Change range in a window, which must wait for the next wake
+    wake("range change in window", 1.6e6, 20e-12, 256, 0);
+    wait_windows(2, 2000);
+    change_range(100, 1'b1);
+    wait_windows(6, 2000);
+    range_mean = mean_count(4, 6);
+    check("range change in window, windows 4 to 6", $sformatf("%.2f per window as in range 0 (within 5 %%)",
+          range0_mean), $sformatf("%.2f", range_mean), range_mean > 0.95 * range0_mean &&
+          range_mean < 1.05 * range0_mean);
+    repeat (10) @(posedge clk);
+    power_down(40);
+    check("range change in window, after power-down", "range_sel 0 held", $sformatf("%b", range_sel),
+          range_sel === 1'b0);
+
+    // Take range 1 at the next wake
+    wake("range 1", 1.6e6, 20e-12, 256, 0);
+    wait_windows(4, 2000);
+    repeat (10) @(posedge clk);
+    power_down(40);
+    range_mean = mean_count(1, 4);
+    check("range 1 range_sel on", $sformatf("with bias_en, edge +%0d", bias_on_edge - rise_edge),
+          $sformatf("+%0d", range_on_edge - rise_edge), bias_on_edge >= 0 && range_on_edge == bias_on_edge);
+    check("range 1 count", $sformatf("4 times %.2f per window of range 0 (within 3 %%)", range0_mean),
+          $sformatf("%.2f, %.3f times", range_mean, range_mean / range0_mean),
+          range_mean > 3.88 * range0_mean && range_mean < 4.12 * range0_mean);
+    check("range 1 after power-down", "range_sel 1 held", $sformatf("%b", range_sel), range_sel === 1'b1);
+
+    // Clear the range with a reset while en is low and range is 1
+    @(negedge clk);
+    $display("logic_bench: reset with range_sel %b", range_sel);
+    rst_n = 1'b0;
+    #10;
+    check("reset range_sel", "0 at once", $sformatf("%b", range_sel), range_sel === 1'b0);
+    repeat (3) @(posedge clk);
+    @(negedge clk);
+    rst_n = 1'b1;
+    repeat (10) @(posedge clk);
+    #2;
+    check("after reset range_sel", "0 with en low", $sformatf("%b", range_sel), range_sel === 1'b0);
 
     $display("logic_bench: %0d checks, %0d failed, %0d draws, %0d windows", checks, failures, front_end.draws,
              dones_total);

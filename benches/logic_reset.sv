@@ -10,8 +10,9 @@ module logic_reset;
   logic en = 1'bx;
   logic [15:0] window = 'x;
   logic dec = 1'bx;
+  logic range_in = 1'bx;
   logic [15:0] count;
-  logic done, ready, bias_en, loop_rst, ph;
+  logic done, ready, bias_en, loop_rst, ph, range_sel;
 
   insigma_ctrl controller (
       .clk(clk),
@@ -19,12 +20,14 @@ module logic_reset;
       .en(en),
       .window(window),
       .dec(dec),
+      .range(range_in),
       .count(count),
       .done(done),
       .ready(ready),
       .bias_en(bias_en),
       .loop_rst(loop_rst),
-      .ph(ph)
+      .ph(ph),
+      .range_sel(range_sel)
   );
 
   always #(PERIOD / 2.0) clk = ~clk;
@@ -38,7 +41,7 @@ module logic_reset;
   end
 
   // Sample every output bit after every clock edge
-  localparam int BITS = 21;
+  localparam int BITS = 22;
 
   bit sampling = 0;
   string step = "reset";
@@ -52,7 +55,7 @@ module logic_reset;
     if (sampling) begin : sample
       logic [BITS-1:0] outputs;
       #1;
-      outputs = {count, done, ready, bias_en, loop_rst, ph};
+      outputs = {count, done, ready, bias_en, loop_rst, ph, range_sel};
       edges = edges + 1;
       step_edges = step_edges + 1;
       for (int i = 0; i < BITS; i++)
@@ -66,8 +69,8 @@ module logic_reset;
   // Close one step and start the next
   task automatic next_step(input string name);
     $display("logic_reset: %s: %0d edges sampled, %0d unknown output bits", step, step_edges, step_unknown);
-    $display("logic_reset: %s ends with count %0d, done %b, ready %b, bias_en %b, loop_rst %b", step, count, done,
-             ready, bias_en, loop_rst);
+    $display("logic_reset: %s ends with count %0d, done %b, ready %b, bias_en %b, loop_rst %b, range_sel %b", step,
+             count, done, ready, bias_en, loop_rst, range_sel);
     step = name;
     step_edges = 0;
     step_unknown = 0;
@@ -96,6 +99,11 @@ module logic_reset;
     en = value;
   endtask
 
+  task automatic set_range(input logic value);
+    @(negedge clk);
+    range_in = value;
+  endtask
+
   initial begin
     // apply reset with every other input unknown
     #50 rst_n = 1'b0;
@@ -105,6 +113,7 @@ module logic_reset;
     en = 1'b0;
     window = 16'd16;
     dec = 1'b0;
+    range_in = 1'b0;
     cycles(2);
     #40 rst_n = 1'b1;
     cycles(4);
@@ -119,6 +128,7 @@ module logic_reset;
     cycles(20);
 
     next_step("en falling in the hold");
+    set_range(1'b1);
     set_en(1'b1);
     cycles(12);
     set_en(1'b0);
@@ -140,6 +150,7 @@ module logic_reset;
     @(negedge clk);
     window = 16'd16;
     windows(2, 100);
+    set_range(1'b0);
     cycles(5);
     @(negedge clk);
     window = 16'd0;
@@ -157,15 +168,18 @@ module logic_reset;
     @(negedge clk);
     window = 16'd16;
 
-    // raise en across one rising edge only
+    // raise en and range across one rising edge only
     next_step("en pulse shorter than a cycle");
     @(negedge clk);
     #100 en = 1'b1;
+    range_in = 1'b1;
     #100 en = 1'b0;
+    range_in = 1'b0;
     cycles(40);
 
     // reset while clk is high, so the clock gate is open
     next_step("reset in a window");
+    set_range(1'b1);
     set_en(1'b1);
     windows(2, 200);
     cycles(6);
@@ -188,10 +202,12 @@ module logic_reset;
     cycles(20);
 
     next_step("reset with en held high");
+    set_range(1'b0);
     set_en(1'b1);
     cycles(3);
     @(negedge clk);
     rst_n = 1'b0;
+    range_in = 1'b1;
     cycles(5);
     #40 rst_n = 1'b1;
     windows(2, 200);

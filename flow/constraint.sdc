@@ -16,7 +16,7 @@ set_timing_derate -late 1.05
 # Drive and load the ports
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports dec]
-set_load 0.01 [get_ports {ph loop_rst bias_en}]
+set_load 0.01 [get_ports {ph loop_rst bias_en range_sel}]
 set_load 0.02 [get_ports {count[*] done ready}]
 
 set outside [at_mean_arrival clk]
@@ -32,8 +32,8 @@ set_output_delay {*}$outside -rise -min 2.0 [get_ports ph]
 # widened by 10 ns.
 set_input_delay {*}$outside -max 12.0 [get_ports dec]
 set_input_delay {*}$outside -min -2.0 [get_ports dec]
-set_output_delay {*}$outside -max [expr {0.5 * $period}] [get_ports {loop_rst bias_en}]
-set_output_delay {*}$outside -min 0.0 [get_ports {loop_rst bias_en}]
+set_output_delay {*}$outside -max [expr {0.5 * $period}] [get_ports {loop_rst bias_en range_sel}]
+set_output_delay {*}$outside -min 0.0 [get_ports {loop_rst bias_en range_sel}]
 
 # Budget the host ports
 set_input_delay {*}$outside -max [expr {0.2 * $period}] [get_ports {window[*]}]
@@ -42,8 +42,9 @@ set_output_delay {*}$outside -max [expr {0.5 * $period}] [get_ports {count[*] do
 set_output_delay {*}$outside -min 0.0 [get_ports {count[*] done ready}]
 
 # Bound the asynchronous inputs
-# en enters a two-stage synchroniser. Every register holds its reset value while rst_n is released,
-# so the release needs no clock edge. Both keep a path bound and lose their hold and removal checks.
-set_input_delay -clock clk 0.0 [get_ports {en rst_n}]
-set_max_delay -ignore_clock_latency 10.0 -from [get_ports {en rst_n}]
-set_false_path -hold -from [get_ports {en rst_n}]
+# en and range enter two-stage synchronisers. range is a static input, read only at a wake, so it is bounded
+# like en. Every register holds its reset value while rst_n is released, so the release needs no clock edge.
+# All three keep a path bound and lose their hold and removal checks.
+set_input_delay -clock clk 0.0 [get_ports {en range rst_n}]
+set_max_delay -ignore_clock_latency 10.0 -from [get_ports {en range rst_n}]
+set_false_path -hold -from [get_ports {en range rst_n}]
