@@ -66,13 +66,42 @@ review-r3: all
 
 # transistor loop against the model over 1 ms windows at 10 pF, outside CI (make inl-transistors INL_WINDOW=256)
 # Each current's loop takes about an hour of one core at 4000 cycles, and all of them run at once.
+# Without INL_CURRENTS, range 1 (INL_RANGE=1) runs a quarter of each of 10n 1.25u 2.5u 5u.
 INL_WINDOW ?= 4000
-INL_CURRENTS ?= 10n 1.25u 2.5u 5u
+INL_RANGE ?= 0
+INL_CURRENTS ?=
 
 .PHONY: inl-transistors
 inl-transistors: all
 	INL_WINDOW=$(INL_WINDOW) INL_CURRENTS="$(INL_CURRENTS)" \
-		$(SIGNOFF) sim sweeps/inl_transistors.toml inl_transistors --corner $(CORNER) --samples 0
+		$(SIGNOFF) sim sweeps/inl_transistors.toml inl_transistors --corner $(CORNER) --samples 0 \
+		--at range=$(INL_RANGE)
+
+# Qref of both ranges at -40, 25 and 85 C, and its drift from 25 C, outside CI
+# GAIN_DRIFT_FLAGS=--schematic runs the cells' schematics while a layout is out of date.
+GAIN_DRIFT_CORNERS := tt_cold tt tt_hot
+GAIN_DRIFT_FLAGS ?=
+
+# signoff sim exits 1 for a missed row and for a run without a figure, so only a higher exit status or a missing
+# record stops the target.
+.PHONY: gain-drift
+gain-drift: all
+	@mkdir -p $(BUILD)/gain_drift
+	@for corner in $(GAIN_DRIFT_CORNERS); do \
+		run=$(BUILD)/gain_drift/$$corner; \
+		echo "gain-drift: qref at $$corner"; \
+		rm -rf $$run; \
+		status=0; \
+		$(SIGNOFF) sim sweeps/gain_drift.toml gain_drift --corner $$corner --samples 0 $(GAIN_DRIFT_FLAGS) \
+			--out $$run >$$run.log 2>&1 || status=$$?; \
+		cat $$run.log; \
+		if [ $$status -gt 1 ] || [ -z "$$(find $$run -name qref_temperature.txt)" ]; then \
+			echo "gain-drift: $$corner did not run (exit $$status), see $$run.log"; \
+			exit 1; \
+		fi; \
+	done
+	python3 model/gain_drift.py summary \
+		$$(find $(addprefix $(BUILD)/gain_drift/,$(GAIN_DRIFT_CORNERS)) -name qref_temperature.txt | sort)
 
 clean:
 	rm -rf $(BUILD)

@@ -16,6 +16,10 @@ WIRE = 0.15e-12
 VSENSOR = 1.8
 VREFLO = 0.35
 
+# full scale of range 0, and the charges that are held once for each range
+FULL_SCALE = 5e-6
+RANGED = ["qref0", "qref_slope1", "qref_slope2", "qref_pin", "qref_dump", "qref_rdump", "qref_repeat", "qsteer"]
+
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
@@ -39,6 +43,32 @@ def current_for(rsens):
     return (VSENSOR - VREFLO) / rsens
 
 
+def range_from(text):
+    """Range 0 or 1 from its setting, which signoff gives as a number such as 1.0; absent is range 0."""
+    if text is None or not text.strip():
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        raise ExtractionError(f"range {text!r} is not a number") from None
+    if value not in (0.0, 1.0):
+        raise ExtractionError(f"range {text!r} is neither 0 nor 1")
+    return int(value)
+
+
+def range_from_environment():
+    return range_from(os.environ.get("SIGNOFF_RANGE"))
+
+
+def current_ratio(range_sel):
+    """Range 0's currents over the range's. Range 1 uses one of the four Cref units."""
+    return 1 + 3 * range_sel
+
+
+def full_scale_for(range_sel):
+    return FULL_SCALE / current_ratio(range_sel)
+
+
 def spice_number(text):
     """Read a SPICE number with an optional scale suffix."""
     match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnumkgt]?)", text.strip().lower())
@@ -49,8 +79,8 @@ def spice_number(text):
     return float(match.group(1)) * scale
 
 
-def compose(deck_path, header, netlist):
-    """Put the corner's header and netlist in front of a deck, inline its bench files
+def compose(deck_path, header, netlist, range_sel):
+    """Put the corner's header, netlist and range in front of a deck, inline its bench files
     and resolve $ROOT, which ngspice does not expand inside an included file."""
     lines = pathlib.Path(deck_path).read_text().splitlines()
     body = []
@@ -61,17 +91,17 @@ def compose(deck_path, header, netlist):
         else:
             body.append(line)
     text = "\n".join(body).replace("$ROOT", str(ROOT))
-    return f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n{text}\n"
+    return f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n.param range={range_sel}\n{text}\n"
 
 
-def run_deck(name, workdir, header, netlist, deck_path=None):
+def run_deck(name, workdir, header, netlist, range_sel, deck_path=None):
     """Run one deck in workdir and return its log; fail on any simulator error."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     deck = workdir / f"{name}.sp"
-    deck.write_text(compose(deck_path or DECKS / f"{name}.sp", header, netlist))
-    print(f"extract: running {name}", flush=True)
+    deck.write_text(compose(deck_path or DECKS / f"{name}.sp", header, netlist, range_sel))
+    print(f"extract: running {name} in range {range_sel}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = result.stdout
@@ -141,7 +171,7 @@ def fit_qref(points, repeat, cpin_macro):
         raise ExtractionError("qref: the pin-level points lie too close together")
     qref_pin = (above["q"] - below["q"]) / (above["v_open"] - below["v_open"])
 
-    # slope, quadratic through the three calibrated points (5 uA into 20 pF and into 10 pF)
+    # slope, quadratic through the three calibrated points (full scale into 20 pF and into 10 pF)
     slopes = [slope_of(p["rsens"], p["v_open"], cpin_macro) for p in (low, mid, high)]
     charges = [p["q"] - qref_pin * (p["v_open"] - VREFLO) for p in (low, mid, high)]
     if not slopes[0] < slopes[1] < slopes[2]:
@@ -231,25 +261,25 @@ def fit_gm(rows, span=0.3):
     return {"gm1": gm1, "gm3": gm3, "integ_offset": crossing - VREFLO}
 
 
-def extract(workdir, header, netlist):
-    """Simulate the blocks at the corner and return the model's parameters."""
+def extract(workdir, header, netlist, range_sel):
+    """Simulate the blocks at the corner and return the model's parameters for one range."""
     workdir = pathlib.Path(workdir)
-    params = {}
+    params = {"range_sel": range_sel}
 
-    log = run_deck("qref", workdir, header, netlist)
+    log = run_deck("qref", workdir, header, netlist, range_sel)
     params.update(qref_from_log(log))
 
-    log = run_deck("integ", workdir, header, netlist)
+    log = run_deck("integ", workdir, header, netlist, range_sel)
     params.update(fit_gm(read_sweep(workdir / "gm_sweep.txt")))
     params["cint"] = need(figures(log), "cint_pf", "integ") * 1e-12
 
-    log = run_deck("steer", workdir, header, netlist)
+    log = run_deck("steer", workdir, header, netlist, range_sel)
     values = figures(log)
     params["rreturn"] = need(values, "rreturn_kohm", "steer") * 1e3
     params["ccouple"] = need(values, "ccouple_pf", "steer") * 1e-12
     params["qsteer"] = need(values, "qsteer_fc", "steer") * 1e-15
 
-    log = run_deck("cmp", workdir, header, netlist)
+    log = run_deck("cmp", workdir, header, netlist, range_sel)
     values = figures(log)
     if need(values, "wrong_take", "cmp") != 0:
         raise ExtractionError("cmp: take rose for an input below the threshold")
@@ -259,28 +289,41 @@ def extract(workdir, header, netlist):
     return params
 
 
+# what the loop can be in range 0
+BOUNDS = {
+    "qref0": (1.0e-12, 2.5e-12),
+    "gm1": (5e-6, 60e-6),
+    "cint": (4e-12, 16e-12),
+    "ccouple": (4e-12, 16e-12),
+    "rreturn": (50e3, 400e3),
+    "qsteer": (0.1e-12, 1.0e-12),
+    "tcmp": (0.2e-9, 20e-9),
+}
+# a quarter of the charges in range 1
+BOUNDS_RANGE1 = {**BOUNDS, "qref0": (0.25e-12, 0.625e-12), "qsteer": (0.025e-12, 0.25e-12)}
+
+
 def check(params):
     """Refuse parameters outside what the loop can be."""
-    bounds = {
-        "qref0": (1.0e-12, 2.5e-12),
-        "gm1": (5e-6, 60e-6),
-        "cint": (4e-12, 16e-12),
-        "ccouple": (4e-12, 16e-12),
-        "rreturn": (50e3, 400e3),
-        "qsteer": (0.1e-12, 1.0e-12),
-        "tcmp": (0.2e-9, 20e-9),
-    }
+    if params["range_sel"] not in (0, 1):
+        raise ExtractionError(f"range {params['range_sel']!r} is neither 0 nor 1")
+    bounds = BOUNDS_RANGE1 if params["range_sel"] == 1 else BOUNDS
     for key, (low, high) in bounds.items():
         if not low <= params[key] <= high:
             raise ExtractionError(f"{key} = {params[key]:.4g} lies outside {low:.3g} to {high:.3g}")
 
 
 def write_parameters(params, path):
+    """Write the parameter file, the charges of range 1 under their r1_ names."""
     keys = ["qref0", "qref_slope1", "qref_slope2", "qref_pin", "qref_dump", "qref_rdump", "qref_repeat",
             "cpin_macro", "gm1", "gm3", "integ_offset", "cint", "ccouple", "rreturn", "qsteer", "tcmp"]
+    if params["range_sel"] not in (0, 1):
+        raise ExtractionError(f"range {params['range_sel']!r} is neither 0 nor 1")
+    prefix = "r1_" if params["range_sel"] == 1 else ""
     with open(path, "w") as handle:
         for key in keys:
-            handle.write(f"{key} {params[key]:.9e}\n")
+            name = prefix + key if key in RANGED else key
+            handle.write(f"{name} {params[key]:.9e}\n")
 
 
 def save_parameters(workdir, params):
@@ -318,7 +361,7 @@ def corner_environment():
 def main():
     try:
         workdir, header, netlist = corner_environment()
-        params = extract(workdir, header, netlist)
+        params = extract(workdir, header, netlist, range_from_environment())
     except (ExtractionError, OSError) as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1

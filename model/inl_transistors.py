@@ -10,12 +10,13 @@ import extract
 import loop
 
 CPIN = 10e-12
+# currents of range 0, a quarter of each in range 1
 CURRENTS = "10n 1.25u 2.5u 5u"
 WINDOW = 4000
 PERIOD = 250e-9
 # 14.5 us of wake after the clock edge at 500 ns, where the controller takes en
 FIRST_WINDOW_START = 15e-6
-# 5 uA at 1.6 pC a decision and 4 MHz
+# 5 uA at 1.6 pC a decision and 4 MHz, as 1.25 uA at 0.4 pC in range 1
 FULL_SCALE_PER_CYCLE = 5e-6 * PERIOD / 1.6e-12
 MISS_COUNTS = 2
 NGSPICE = ["ngspice", "-b"]
@@ -26,20 +27,26 @@ class LoopError(Exception):
     pass
 
 
-def currents_from(text):
-    """Currents in amperes from a list such as '10n 1.25u'."""
+def currents_from(text, range_sel):
+    """Currents in amperes from a list such as '10n 1.25u', up to 1.2 times the range's full scale."""
     try:
         currents = [extract.spice_number(word) for word in text.split()]
     except extract.ExtractionError as error:
         raise LoopError(f"currents {text!r}: {error}") from None
     if not currents:
         raise LoopError("no currents given")
+    highest = 1.2 * extract.full_scale_for(range_sel)
     for current in currents:
-        if not 1e-9 <= current <= 6e-6:
-            raise LoopError(f"current of {current:.3g} A lies outside 1 nA to 6 uA")
+        if not 1e-9 <= current <= highest:
+            raise LoopError(f"current of {current:.3g} A lies outside 1 nA to {highest * 1e6:.3g} uA "
+                            f"of range {range_sel}")
     if len({label(current) for current in currents}) != len(currents):
-        raise LoopError(f"currents {text!r} repeat to the nearest nA")
+        raise LoopError(f"currents {text!r} repeat to the nearest pA")
     return currents
+
+
+def default_currents(range_sel):
+    return [current / extract.current_ratio(range_sel) for current in currents_from(CURRENTS, 0)]
 
 
 def window_from(text):
@@ -53,14 +60,18 @@ def window_from(text):
 
 
 def label(current):
-    return f"{current * 1e9:.0f}na"
+    """Name of a current in figures and folders, in pA where nA would round it."""
+    nanoamperes = current * 1e9
+    if abs(nanoamperes - round(nanoamperes)) < 1e-6:
+        return f"{round(nanoamperes)}na"
+    return f"{current * 1e12:.0f}pa"
 
 
-def write_deck(workdir, current, window, header, netlist):
+def write_deck(workdir, current, window, header, netlist, range_sel):
     """Write the run folder of one current: its deck and the ngspice start-up file."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(extract.SPICEINIT.format(root=extract.ROOT))
-    title, body = extract.compose(DECK, header, netlist).split("\n", 1)
+    title, body = extract.compose(DECK, header, netlist, range_sel).split("\n", 1)
     params = f".param rsens={extract.rsens_for(current):.6e} cpin={CPIN:.6e} window={window}"
     deck = workdir / "loop_long.sp"
     deck.write_text(f"{title}\n{params}\n{body}")
@@ -115,14 +126,14 @@ def count_from_log(log, window, name):
     return count
 
 
-def run_loops(currents, window, workdir, header, netlist, timeout):
+def run_loops(currents, window, workdir, header, netlist, range_sel, timeout):
     """Run every current's loop at once, one ngspice each, and return their counts.
     The first failure stops the other runs."""
     runs = {}
     try:
         for current in currents:
             folder = pathlib.Path(workdir) / f"loop_{label(current)}"
-            deck = write_deck(folder, current, window, header, netlist)
+            deck = write_deck(folder, current, window, header, netlist, range_sel)
             log = open(folder / "loop_long.log", "w")
             print(f"inl_transistors: starting {label(current)} in {folder}", flush=True)
             process = subprocess.Popen(NGSPICE + [deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -182,16 +193,17 @@ def percent_of_full_scale(counts, window):
     return 100.0 * counts / (FULL_SCALE_PER_CYCLE * window)
 
 
-def report(rows, window, workdir):
+def report(rows, window, range_sel, workdir):
     with open(pathlib.Path(workdir) / "inl_transistors.csv", "w") as handle:
         handle.write("current_a,n_transistor,n_model,dn\n")
         for current, transistor, model, difference in rows:
             handle.write(f"{current:.6e},{transistor},{model},{difference}\n")
 
-    print(f"inl_transistors: {window} cycles at {CPIN * 1e12:.0f} pF, dn is the model's count less the transistors'")
+    print(f"inl_transistors: {window} cycles at {CPIN * 1e12:.0f} pF in range {range_sel}, "
+          f"dn is the model's count less the transistors'")
     print(f"{'current':>10} {'transistors':>12} {'model':>8} {'dn':>5}")
     for current, transistor, model, difference in rows:
-        print(f"{current * 1e9:8.0f} nA {transistor:12d} {model:8d} {difference:5d}")
+        print(f"{current * 1e9:7.1f} nA {transistor:12d} {model:8d} {difference:5d}")
     for current, transistor, model, difference in rows:
         print(f"n_transistor_{label(current)} = {transistor}")
         print(f"n_model_{label(current)} = {model}")
@@ -213,17 +225,19 @@ def main():
     signal.signal(signal.SIGTERM, stop)
     try:
         workdir, header, netlist = extract.corner_environment()
+        range_sel = extract.range_from_environment()
         window = window_from(os.environ.get("INL_WINDOW", str(WINDOW)))
-        currents = currents_from(os.environ.get("INL_CURRENTS", CURRENTS))
+        text = os.environ.get("INL_CURRENTS", "")
+        currents = currents_from(text, range_sel) if text.strip() else default_currents(range_sel)
         timeout = 60 * max(30.0, 270.0 * window / WINDOW)
 
         # extract the model first, because a failure there costs minutes rather than the loop runs
-        params_path = extract.save_parameters(workdir, extract.extract(workdir, header, netlist))
+        params_path = extract.save_parameters(workdir, extract.extract(workdir, header, netlist, range_sel))
 
-        transistor_counts = run_loops(currents, window, workdir, header, netlist, timeout)
+        transistor_counts = run_loops(currents, window, workdir, header, netlist, range_sel, timeout)
 
         # run the model on the same windows, from the unshifted wake
-        jobs = [(CPIN + extract.WIRE, extract.rsens_for(current), window, 0) for current in currents]
+        jobs = [(CPIN + extract.WIRE, extract.rsens_for(current), window, 0, range_sel) for current in currents]
         records = loop.run(params_path, jobs, workdir, "inl_transistors")
         model_counts = dict(zip(currents, (record["count"] for record in records)))
 
@@ -232,7 +246,7 @@ def main():
         print(f"inl_transistors: {error}", file=sys.stderr)
         return 1
 
-    report(rows, window, workdir)
+    report(rows, window, range_sel, workdir)
     return 0
 
 

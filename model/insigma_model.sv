@@ -5,6 +5,7 @@ module insigma_model (
     input  logic ph,
     input  logic loop_rst,
     input  logic bias_en,
+    input  logic range_sel,
     output logic dec
 );
 
@@ -21,16 +22,16 @@ module insigma_model (
   real vdump = 0.35;
   real rdump = 100.0;
 
-  // charge per decision
+  // charge per decision, one set for each range, indexed by range_sel
   // qref = qref0 + qref_slope1*s + qref_slope2*s*s + qref_pin*(v_open - vreflo)
   //        + qref_dump*(vdump - 0.35) + qref_rdump*(rdump - 100) + qref_repeat (after a draw)
-  real qref0 = 1.6e-12;
-  real qref_slope1 = 0.0;
-  real qref_slope2 = 0.0;
-  real qref_pin = 0.0;
-  real qref_dump = 0.0;
-  real qref_rdump = 0.0;
-  real qref_repeat = 0.0;
+  real qref0[2] = '{1.6e-12, 0.4e-12};
+  real qref_slope1[2] = '{0.0, 0.0};
+  real qref_slope2[2] = '{0.0, 0.0};
+  real qref_pin[2] = '{0.0, 0.0};
+  real qref_dump[2] = '{0.0, 0.0};
+  real qref_rdump[2] = '{0.0, 0.0};
+  real qref_repeat[2] = '{0.0, 0.0};
 
   // integrator
   real gm1 = 20e-6;
@@ -40,8 +41,8 @@ module insigma_model (
   real vint_low = 0.05;
   real vint_high = 1.75;
 
-  // steering return
-  real qsteer = 0.4e-12;
+  // steering return, the sink's charge for each range
+  real qsteer[2] = '{0.4e-12, 0.1e-12};
   real ccouple = 8e-12;
   real rreturn = 130e3;
 
@@ -149,9 +150,10 @@ module insigma_model (
   function real reference_charge(input real v_open);
     real slope, q;
     slope = (vsensor - pin_leakage * rsens - v_open) / (rsens * cpin);
-    q = qref0 + qref_slope1 * slope + qref_slope2 * slope * slope + qref_pin * (v_open - vreflo)
-        + qref_dump * (vdump - 0.35) + qref_rdump * (rdump - 100.0);
-    if (drew_last) q = q + qref_repeat;
+    q = qref0[range_sel] + qref_slope1[range_sel] * slope + qref_slope2[range_sel] * slope * slope
+        + qref_pin[range_sel] * (v_open - vreflo) + qref_dump[range_sel] * (vdump - 0.35)
+        + qref_rdump[range_sel] * (rdump - 100.0);
+    if (drew_last) q = q + qref_repeat[range_sel];
     return q;
   endfunction
 
@@ -164,7 +166,7 @@ module insigma_model (
     real v_inf, v_undrawn, q, gm_local, x, dq_int, w, width, sink_step;
     v_inf = vsensor - pin_leakage * rsens;
     v_undrawn = v_inf - (v_inf - v_pin) * $exp(-t_half / (rsens * cpin));
-    q = reference_charge(v_undrawn - qref0 / cpin);
+    q = reference_charge(v_undrawn - qref0[range_sel] / cpin);
     q = reference_charge(v_undrawn - q / cpin);
 
     // pin and the integrator's charge over the comparator delay
@@ -178,7 +180,7 @@ module insigma_model (
     // steering sink, as the step at the edge that leaves node n where the pulse would
     w = 1.0 / (rreturn * series_c());
     width = t_half - tcmp;
-    sink_step = qsteer * $exp(w * t_half) * (1.0 - $exp(-w * width)) / (w * width);
+    sink_step = qsteer[range_sel] * $exp(w * t_half) * (1.0 - $exp(-w * width)) / (w * width);
     u_ret = u_ret - sink_step / series_c();
     vint = vint_of(q_int, u_ret);
 
@@ -222,13 +224,20 @@ module insigma_model (
 
   task set_parameter(input logic [8*24-1:0] name, input real value);
     case (name)
-      "qref0": qref0 = value;
-      "qref_slope1": qref_slope1 = value;
-      "qref_slope2": qref_slope2 = value;
-      "qref_pin": qref_pin = value;
-      "qref_dump": qref_dump = value;
-      "qref_rdump": qref_rdump = value;
-      "qref_repeat": qref_repeat = value;
+      "qref0": qref0[0] = value;
+      "r1_qref0": qref0[1] = value;
+      "qref_slope1": qref_slope1[0] = value;
+      "r1_qref_slope1": qref_slope1[1] = value;
+      "qref_slope2": qref_slope2[0] = value;
+      "r1_qref_slope2": qref_slope2[1] = value;
+      "qref_pin": qref_pin[0] = value;
+      "r1_qref_pin": qref_pin[1] = value;
+      "qref_dump": qref_dump[0] = value;
+      "r1_qref_dump": qref_dump[1] = value;
+      "qref_rdump": qref_rdump[0] = value;
+      "r1_qref_rdump": qref_rdump[1] = value;
+      "qref_repeat": qref_repeat[0] = value;
+      "r1_qref_repeat": qref_repeat[1] = value;
       "cpin_macro": cpin_macro = value;
       "gm1": gm1 = value;
       "gm3": gm3 = value;
@@ -236,7 +245,8 @@ module insigma_model (
       "cint": cint = value;
       "vint_low": vint_low = value;
       "vint_high": vint_high = value;
-      "qsteer": qsteer = value;
+      "qsteer": qsteer[0] = value;
+      "r1_qsteer": qsteer[1] = value;
       "ccouple": ccouple = value;
       "rreturn": rreturn = value;
       "tcmp": tcmp = value;

@@ -8,6 +8,8 @@ module insigma_run;
   logic en = 1'b0;
   logic [15:0] window = 16'd256;
   logic dec;
+  logic range_in = 1'b0;
+  logic range_sel;
   logic [15:0] count;
   logic done, ready, bias_en, loop_rst, ph;
 
@@ -16,7 +18,7 @@ module insigma_run;
   int trace_job;
   int jobs_fd, got, job;
   real job_cpin, job_rsens;
-  int job_window, job_seed, random_state, discard, cycles;
+  int job_window, job_seed, job_range, random_state, discard, cycles;
   real shift;
 
   insigma_ctrl controller (
@@ -25,18 +27,21 @@ module insigma_run;
       .en(en),
       .window(window),
       .dec(dec),
+      .range(range_in),
       .count(count),
       .done(done),
       .ready(ready),
       .bias_en(bias_en),
       .loop_rst(loop_rst),
-      .ph(ph)
+      .ph(ph),
+      .range_sel(range_sel)
   );
 
   insigma_model front_end (
       .ph(ph),
       .loop_rst(loop_rst),
       .bias_en(bias_en),
+      .range_sel(range_sel),
       .dec(dec)
   );
 
@@ -55,28 +60,31 @@ module insigma_run;
 
     job = 0;
     while (!$feof(jobs_fd)) begin
-      got = $fscanf(jobs_fd, "%f %f %d %d\n", job_cpin, job_rsens, job_window, job_seed);
-      if (got != 4) begin
+      got = $fscanf(jobs_fd, "%f %f %d %d %d\n", job_cpin, job_rsens, job_window, job_seed, job_range);
+      if (got != 5) begin
         if ($feof(jobs_fd) && got <= 0) break;
-        $fatal(1, "run: job %0d of %s is not cpin rsens window seed", job + 1, jobs_path);
+        $fatal(1, "run: job %0d of %s is not cpin rsens window seed range", job + 1, jobs_path);
       end
+      if (job_range != 0 && job_range != 1) $fatal(1, "run: job %0d has range %0d", job + 1, job_range);
 
-      // power down and set the sensor
+      // power down, set the sensor and the range
       en = 1'b0;
       repeat (4) @(posedge clk);
       front_end.cpin = job_cpin + front_end.cpin_macro;
       front_end.rsens = job_rsens;
       window = job_window[15:0];
+      range_in = job_range[0];
       #(period_ns / 2.0);
       en = 1'b1;
 
       // shift the pin at release to set the loop's phase
       @(negedge loop_rst);
+      if (range_sel !== range_in) $fatal(1, "run: job %0d woke in range %b, not %b", job + 1, range_sel, range_in);
       if (job_seed != 0) begin
         // The first draws of $random from a small seed lie close together, so skip them.
         random_state = job_seed;
         repeat (8) discard = $random(random_state);
-        shift = ($unsigned($random(random_state)) / 4294967296.0 - 0.5) * front_end.qref0 / job_cpin;
+        shift = ($unsigned($random(random_state)) / 4294967296.0 - 0.5) * front_end.qref0[range_sel] / job_cpin;
         front_end.shift_pin(shift);
       end
 
@@ -94,8 +102,8 @@ module insigma_run;
         cycles = cycles + 1;
         if (cycles > job_window + 200) $fatal(1, "run: job %0d never finished its window", job + 1);
       end while (!done);
-      $display("window cpin=%g rsens=%g window=%0d seed=%0d count=%0d", job_cpin, job_rsens, job_window,
-               job_seed, count);
+      $display("window cpin=%g rsens=%g window=%0d seed=%0d range=%0d count=%0d", job_cpin, job_rsens,
+               job_window, job_seed, job_range, count);
       if (front_end.trace_fd != 0) begin
         $fclose(front_end.trace_fd);
         front_end.trace_fd = 0;

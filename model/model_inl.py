@@ -13,46 +13,53 @@ TRIM_WINDOWS = 16
 WINDOW = 4000
 
 
-def jobs_for(cpin):
+def currents_for(range_sel):
+    """Currents of range 0, or a quarter of each in range 1."""
+    return [current / extract.current_ratio(range_sel) for current in CURRENTS]
+
+
+def jobs_for(cpin, currents, range_sel):
     """Trim windows at both ends first, then every current at each seeded phase."""
     jobs = []
     seed = 1
-    for current in (CURRENTS[0], CURRENTS[-1]):
+    for current in (currents[0], currents[-1]):
         for _ in range(TRIM_WINDOWS):
-            jobs.append((cpin + extract.WIRE, extract.rsens_for(current), WINDOW, seed))
+            jobs.append((cpin + extract.WIRE, extract.rsens_for(current), WINDOW, seed, range_sel))
             seed += 1
-    for current in CURRENTS:
+    for current in currents:
         for _ in range(PHASES):
-            jobs.append((cpin + extract.WIRE, extract.rsens_for(current), WINDOW, seed))
+            jobs.append((cpin + extract.WIRE, extract.rsens_for(current), WINDOW, seed, range_sel))
             seed += 1
     return jobs
 
 
-def judge(records, cpin, workdir):
+def judge(records, cpin, currents, workdir):
     """Worst window and worst phase average of one pin capacitance, written out for the datasheet."""
     trim_low = [r["count"] for r in records[:TRIM_WINDOWS]]
     trim_high = [r["count"] for r in records[TRIM_WINDOWS:2 * TRIM_WINDOWS]]
-    offset, gain = inl.trim(trim_low, trim_high, CURRENTS[0], CURRENTS[-1])
+    offset, gain = inl.trim(trim_low, trim_high, currents[0], currents[-1])
     windows = [(extract.current_for(r["rsens"]), r["count"])
                for r in records[2 * TRIM_WINDOWS:]]
-    rows = inl.inl_table(windows, offset, gain, CURRENTS[-1])
+    rows = inl.inl_table(windows, offset, gain, currents[-1])
     with open(pathlib.Path(workdir) / f"inl_{cpin * 1e12:.0f}pf.csv", "w") as handle:
         handle.write("current_a,count,trimmed_count,error_pct_fs\n")
         for current, count, expected, error in rows:
             handle.write(f"{current:.6e},{count},{expected:.4f},{error:.5f}\n")
-    averaged = inl.inl_table(inl.phase_means(windows), offset, gain, CURRENTS[-1])
+    averaged = inl.inl_table(inl.phase_means(windows), offset, gain, currents[-1])
     return abs(inl.worst(rows)[3]), abs(inl.worst(averaged)[3])
 
 
 def main():
     try:
         workdir, header, netlist = extract.corner_environment()
-        params_path = extract.save_parameters(workdir, extract.extract(workdir, header, netlist))
+        range_sel = extract.range_from_environment()
+        currents = currents_for(range_sel)
+        params_path = extract.save_parameters(workdir, extract.extract(workdir, header, netlist, range_sel))
 
         results, averages = {}, {}
         for cpin in PIN_CAPACITANCES:
-            records = loop.run(params_path, jobs_for(cpin), workdir, f"inl_{cpin * 1e12:.0f}pf")
-            results[cpin], averages[cpin] = judge(records, cpin, workdir)
+            records = loop.run(params_path, jobs_for(cpin, currents, range_sel), workdir, f"inl_{cpin * 1e12:.0f}pf")
+            results[cpin], averages[cpin] = judge(records, cpin, currents, workdir)
             print(f"model_inl: {cpin * 1e12:.0f} pF gives {results[cpin]:.4f} %FS, "
                   f"{averages[cpin]:.4f} %FS averaged over the phases", flush=True)
     except (extract.ExtractionError, loop.ModelError, inl.InlError, OSError) as error:
@@ -63,8 +70,8 @@ def main():
     try:
         for cpin in (PIN_CAPACITANCES[0], PIN_CAPACITANCES[-1]):
             name = f"pin_{cpin * 1e12:.0f}pf"
-            loop.run(params_path, [(cpin + extract.WIRE, extract.rsens_for(CURRENTS[-1]), 64, 0)], workdir, name,
-                     trace=(1, pathlib.Path(workdir) / f"{name}.txt"))
+            job = (cpin + extract.WIRE, extract.rsens_for(currents[-1]), 64, 0, range_sel)
+            loop.run(params_path, [job], workdir, name, trace=(1, pathlib.Path(workdir) / f"{name}.txt"))
     except (loop.ModelError, OSError) as error:
         print(f"model_inl: {error}", file=sys.stderr)
         return 1

@@ -6,8 +6,8 @@ import extract
 import loop
 
 PIN_CAPACITANCES = [10e-12, 20e-12, 40e-12]
+# currents of range 0, a quarter of each in range 1
 WAKE_CURRENTS = [0.5e-6, 1e-6, 2e-6, 4e-6, 5e-6]
-FULL_SCALE = 5e-6
 WAKE_WINDOW = 64
 
 
@@ -44,14 +44,17 @@ def pin_statistics(samples, start):
 def main():
     try:
         workdir, header, netlist = extract.corner_environment()
-        params_path = extract.save_parameters(workdir, extract.extract(workdir, header, netlist))
+        range_sel = extract.range_from_environment()
+        ratio = extract.current_ratio(range_sel)
+        params_path = extract.save_parameters(workdir, extract.extract(workdir, header, netlist, range_sel))
 
         # pin average and swing at full scale (R0)
         figures = {}
         for cpin in PIN_CAPACITANCES:
             name = f"pin_{cpin * 1e12:.0f}pf"
             trace = pathlib.Path(workdir) / f"{name}.txt"
-            loop.run(params_path, [(cpin + extract.WIRE, extract.rsens_for(FULL_SCALE), 256, 0)], workdir, name, trace=(1, trace))
+            job = (cpin + extract.WIRE, extract.rsens_for(extract.full_scale_for(range_sel)), 256, 0, range_sel)
+            loop.run(params_path, [job], workdir, name, trace=(1, trace))
             average, swing = pin_statistics(read_trace(trace), 30e-6)
             figures[f"pin_dev_{cpin * 1e12:.0f}pf_mv"] = (average - extract.VREFLO) * 1e3
             figures[f"pin_pp_{cpin * 1e12:.0f}pf_mv"] = swing * 1e3
@@ -63,13 +66,14 @@ def main():
         for cpin in PIN_CAPACITANCES:
             jobs = []
             for current in WAKE_CURRENTS:
-                jobs.append((cpin + extract.WIRE, extract.rsens_for(current), WAKE_WINDOW, 0))
-                jobs.append((cpin + extract.WIRE, extract.rsens_for(current), 4 * WAKE_WINDOW, 0))
+                rsens = extract.rsens_for(current / ratio)
+                jobs.append((cpin + extract.WIRE, rsens, WAKE_WINDOW, 0, range_sel))
+                jobs.append((cpin + extract.WIRE, rsens, 4 * WAKE_WINDOW, 0, range_sel))
             records = loop.run(params_path, jobs, workdir, f"wake_{cpin * 1e12:.0f}pf")
             for first, four in zip(records[0::2], records[1::2]):
                 deviation = abs(first["count"] - (four["count"] - first["count"]) / 3.0)
                 current = extract.current_for(first["rsens"])
-                print(f"model_review: {cpin * 1e12:.0f} pF, {current * 1e6:.1f} uA: first window "
+                print(f"model_review: {cpin * 1e12:.0f} pF, {current * 1e6:.3g} uA: first window "
                       f"{first['count']}, next three {four['count'] - first['count']}, deviation {deviation:.2f}")
                 worst = max(worst, deviation)
         figures["first_dn_worst"] = worst

@@ -2,7 +2,9 @@
 import math
 import pathlib
 import sys
+import tempfile
 import unittest
+from unittest import mock
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -34,8 +36,22 @@ def point_indices(lines):
 
 
 def good_parameters():
-    return {"qref0": 1.6e-12, "gm1": 20e-6, "cint": 8e-12, "ccouple": 8e-12, "rreturn": 200e3,
+    return {"range_sel": 0, "qref0": 1.6e-12, "gm1": 20e-6, "cint": 8e-12, "ccouple": 8e-12, "rreturn": 200e3,
             "qsteer": 0.4e-12, "tcmp": 2e-9}
+
+
+def good_range1_parameters():
+    return {**good_parameters(), "range_sel": 1, "qref0": 0.4e-12, "qsteer": 0.1e-12}
+
+
+def full_parameters(range_sel):
+    """Every written parameter, the charges told apart by range."""
+    scale = 1.0 / (1 + 3 * range_sel)
+    params = {key: float(index + 1) for index, key in enumerate(
+        ["cpin_macro", "gm1", "gm3", "integ_offset", "cint", "ccouple", "rreturn", "tcmp"])}
+    params.update({key: (index + 1) * 1e-12 * scale for index, key in enumerate(extract.RANGED)})
+    params["range_sel"] = range_sel
+    return params
 
 
 class SpiceNumberTest(unittest.TestCase):
@@ -161,6 +177,26 @@ class QrefTest(unittest.TestCase):
                 self.fit(lines)
 
 
+class QrefRange1Test(unittest.TestCase):
+    # charge model behind cases/qref_range1.log, drawn at 1.25 uA into 20 pF and into 10 pF
+    EXPECTED = {"qref0": 0.4e-12, "qref_slope1": 1.8e-21, "qref_slope2": -1.5e-27, "qref_pin": -0.5e-13,
+                "qref_dump": -1.0e-12, "qref_rdump": -0.25e-18, "qref_repeat": 0.2e-15,
+                "slope_full_scale": (1.8 - 0.3499) / (1.16e6 * 20.15e-12)}
+
+    def test_known_coefficients(self):
+        print("  range 1 points fitted")
+        params = extract.qref_from_log((CASES / "qref_range1.log").read_text())
+        for key, value in self.EXPECTED.items():
+            with self.subTest(key=key):
+                self.assertTrue(math.isclose(params[key], value, rel_tol=1e-3), f"{key} = {params[key]:.6g}")
+
+    def test_bounds_of_the_range(self):
+        params = {**good_parameters(), **extract.qref_from_log((CASES / "qref_range1.log").read_text())}
+        extract.check({**params, "range_sel": 1, "qsteer": 0.1e-12})
+        with self.assertRaisesRegex(extract.ExtractionError, "qref0"):
+            extract.check({**params, "range_sel": 0})
+
+
 class QuadraticTest(unittest.TestCase):
     def test_known_parabola_in_any_order(self):
         points = [(1.0, 0.5 - 2.0 + 3.0), (2.0, 0.5 - 4.0 + 12.0), (4.0, 0.5 - 8.0 + 48.0)]
@@ -218,15 +254,123 @@ class CheckTest(unittest.TestCase):
     BOUNDS = {"qref0": (1.0e-12, 2.5e-12), "gm1": (5e-6, 60e-6), "cint": (4e-12, 16e-12),
               "ccouple": (4e-12, 16e-12), "rreturn": (50e3, 400e3), "qsteer": (0.1e-12, 1.0e-12),
               "tcmp": (0.2e-9, 20e-9)}
+    BOUNDS_RANGE1 = {**BOUNDS, "qref0": (0.25e-12, 0.625e-12), "qsteer": (0.025e-12, 0.25e-12)}
 
     def test_good_parameters_pass(self):
         extract.check(good_parameters())
+        extract.check(good_range1_parameters())
 
     def test_each_bound_both_sides(self):
-        for key, (low, high) in self.BOUNDS.items():
-            for value in (low * 0.9, high * 1.1):
-                with self.subTest(key=key, value=value), self.assertRaisesRegex(extract.ExtractionError, key):
-                    extract.check({**good_parameters(), key: value})
+        for good, bounds in ((good_parameters(), self.BOUNDS), (good_range1_parameters(), self.BOUNDS_RANGE1)):
+            for key, (low, high) in bounds.items():
+                for value in (low * 0.9, high * 1.1):
+                    with self.subTest(range_sel=good["range_sel"], key=key, value=value), \
+                            self.assertRaisesRegex(extract.ExtractionError, key):
+                        extract.check({**good, key: value})
+
+    def test_charges_of_the_other_range_fail(self):
+        print("  range 0 charges refused in range 1, and the other way round")
+        with self.assertRaisesRegex(extract.ExtractionError, "qref0"):
+            extract.check({**good_parameters(), "range_sel": 1})
+        with self.assertRaisesRegex(extract.ExtractionError, "qref0"):
+            extract.check({**good_range1_parameters(), "range_sel": 0})
+
+    def test_other_range_fails(self):
+        for range_sel in (2, -1, "1"):
+            with self.subTest(range_sel=range_sel), self.assertRaisesRegex(extract.ExtractionError, "neither"):
+                extract.check({**good_parameters(), "range_sel": range_sel})
+
+
+class RangeTest(unittest.TestCase):
+    def test_settings_read(self):
+        print("  range settings as signoff gives them")
+        cases = {None: 0, "": 0, "0": 0, "0.0": 0, "1": 1, "1.0": 1, " 1.0 ": 1}
+        for text, value in cases.items():
+            with self.subTest(text=text):
+                self.assertEqual(extract.range_from(text), value)
+
+    def test_bad_settings_fail(self):
+        print("  ranges 2, 0.5, -1, x and nan refused")
+        for text in ("2", "2.0", "0.5", "-1", "x", "nan", "1 0"):
+            with self.subTest(text=text), self.assertRaises(extract.ExtractionError):
+                extract.range_from(text)
+
+    def test_environment(self):
+        with mock.patch.dict(extract.os.environ, {"SIGNOFF_RANGE": "1.0"}):
+            self.assertEqual(extract.range_from_environment(), 1)
+        with mock.patch.dict(extract.os.environ, {"SIGNOFF_RANGE": "2"}), \
+                self.assertRaisesRegex(extract.ExtractionError, "neither 0 nor 1"):
+            extract.range_from_environment()
+        with mock.patch.dict(extract.os.environ, {"SIGNOFF_RANGE": "x"}), \
+                self.assertRaisesRegex(extract.ExtractionError, "not a number"):
+            extract.range_from_environment()
+        with mock.patch.dict(extract.os.environ, clear=True):
+            self.assertEqual(extract.range_from_environment(), 0)
+
+    def test_full_scale(self):
+        self.assertEqual(extract.full_scale_for(0), 5e-6)
+        self.assertEqual(extract.full_scale_for(1), 1.25e-6)
+        self.assertEqual(extract.current_ratio(1), 4)
+
+
+class ComposeTest(unittest.TestCase):
+    def test_range_follows_the_netlist(self):
+        print("  composed deck holds .param range after the corner's files")
+        for range_sel in (0, 1):
+            with self.subTest(range_sel=range_sel):
+                lines = extract.compose(CASES / "range_deck.sp", "header.spice", "cells.spice", range_sel).splitlines()
+                self.assertEqual(lines[:4], ["* Range deck", '.include "header.spice"', '.include "cells.spice"',
+                                             f".param range={range_sel}"])
+                self.assertEqual(lines.count(f".param range={range_sel}"), 1)
+                self.assertIn("Vrange range_s 0 {range*vdd}", lines)
+
+    def test_model_decks_take_the_range(self):
+        print("  qref and steer decks leave range to the composer")
+        for name in ("qref", "steer"):
+            with self.subTest(deck=name):
+                text = extract.compose(extract.DECKS / f"{name}.sp", "h", "n", 1)
+                self.assertIn("{range*vdd}", text)
+                self.assertEqual(text.count(".param range="), 1)
+
+
+class WriteParametersTest(unittest.TestCase):
+    def write(self, params):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "model_params.txt"
+            extract.write_parameters(params, path)
+            return dict(line.split() for line in path.read_text().splitlines())
+
+    def test_range0_names(self):
+        print("  range 0 charges under their own names")
+        written = self.write(full_parameters(0))
+        self.assertEqual(len(written), 16)
+        self.assertFalse(any(name.startswith("r1_") for name in written))
+        self.assertEqual(float(written["qref0"]), 1e-12)
+        self.assertEqual(float(written["qsteer"]), 8e-12)
+
+    def test_range1_names(self):
+        print("  range 1 charges under r1_ names")
+        written = self.write(full_parameters(1))
+        self.assertEqual(len(written), 16)
+        for key in extract.RANGED:
+            with self.subTest(key=key):
+                self.assertNotIn(key, written)
+                self.assertIn("r1_" + key, written)
+        self.assertEqual(float(written["r1_qref0"]), 0.25e-12)
+        self.assertEqual(float(written["r1_qref_repeat"]), 1.75e-12)
+        self.assertEqual(float(written["r1_qsteer"]), 2e-12)
+        self.assertEqual(float(written["gm1"]), 2.0)
+
+    def test_range1_names_known_to_the_model(self):
+        print("  r1_ names are names the model sets")
+        model = (ROOT / "model" / "insigma_model.sv").read_text()
+        for key in extract.RANGED:
+            with self.subTest(key=key):
+                self.assertIn(f'"r1_{key}":', model)
+
+    def test_other_range_fails(self):
+        with self.assertRaisesRegex(extract.ExtractionError, "neither"):
+            self.write(full_parameters(2))
 
 
 if __name__ == "__main__":

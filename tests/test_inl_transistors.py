@@ -121,7 +121,7 @@ class TableTest(unittest.TestCase):
     def test_report(self):
         rows = inl_transistors.difference_table(self.CURRENTS, self.TRANSISTORS, self.MODEL)
         with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(io.StringIO()) as output:
-            inl_transistors.report(rows, 4000, folder)
+            inl_transistors.report(rows, 4000, 0, folder)
             table = (pathlib.Path(folder) / "inl_transistors.csv").read_text().splitlines()
         printed = output.getvalue().splitlines()
         self.assertIn("dn_2500na = -3", printed)
@@ -132,15 +132,33 @@ class TableTest(unittest.TestCase):
 
 class SettingTest(unittest.TestCase):
     def test_currents(self):
-        currents = inl_transistors.currents_from("10n 1.25u  2.5u 5u")
+        currents = inl_transistors.currents_from("10n 1.25u  2.5u 5u", 0)
         self.assertEqual(len(currents), 4)
         for current, expected in zip(currents, [10e-9, 1.25e-6, 2.5e-6, 5e-6]):
             self.assertTrue(math.isclose(current, expected, rel_tol=1e-12))
 
     def test_bad_currents_fail(self):
-        for text in ("", "10n 1.25x", "5", "10n 10n", "1p"):
+        for text in ("", "10n 1.25x", "5", "10n 10n", "1p", "6.5u"):
             with self.subTest(text=text), self.assertRaises(inl_transistors.LoopError):
-                inl_transistors.currents_from(text)
+                inl_transistors.currents_from(text, 0)
+
+    def test_range1_currents(self):
+        print("  range 1 runs a quarter of each current and refuses range 0's full scale")
+        self.assertEqual(inl_transistors.default_currents(1),
+                         [current / 4 for current in inl_transistors.default_currents(0)])
+        self.assertEqual([inl_transistors.label(current) for current in inl_transistors.default_currents(1)],
+                         ["2500pa", "312500pa", "625na", "1250na"])
+        self.assertEqual(len(inl_transistors.currents_from("2.5n 1.5u", 1)), 2)
+        for text in ("5u", "1.6u"):
+            with self.subTest(text=text), self.assertRaisesRegex(inl_transistors.LoopError, "range 1"):
+                inl_transistors.currents_from(text, 1)
+
+    def test_labels(self):
+        cases = {10e-9: "10na", 5e-6: "5000na", 4.9999999999999996e-06: "5000na", 2.5e-9: "2500pa",
+                 312.5e-9: "312500pa"}
+        for current, text in cases.items():
+            with self.subTest(current=current):
+                self.assertEqual(inl_transistors.label(current), text)
 
     def test_window(self):
         self.assertEqual(inl_transistors.window_from("4000"), 4000)
@@ -168,14 +186,26 @@ class RunTest(unittest.TestCase):
         command = [sys.executable, "-c", FAKE_NGSPICE, low, high, str(CASES / "inl_loop_5000na.log")]
         with mock.patch.object(inl_transistors, "NGSPICE", command):
             return inl_transistors.run_loops([1.25e-6, 5e-6], WINDOW, self.workdir, "header.spice",
-                                             "cells.spice", timeout)
+                                             "cells.spice", 0, timeout)
 
     def test_both_counted(self):
         self.assertEqual(self.run_loops("pass", "pass"), {1.25e-6: COUNT, 5e-6: COUNT})
         deck = (self.workdir / "loop_1250na" / "loop_long.sp").read_text().splitlines()
         self.assertEqual(deck[1], ".param rsens=1.160000e+06 cpin=1.000000e-11 window=256")
         self.assertIn('.include "header.spice"', deck)
+        self.assertIn(".param range=0", deck)
         self.assertTrue((self.workdir / "loop_5000na" / ".spiceinit").exists())
+
+    def test_range1_deck(self):
+        print("  range 1 deck at 1.25 uA")
+        command = [sys.executable, "-c", FAKE_NGSPICE, "pass", "pass", str(CASES / "inl_loop_5000na.log")]
+        with mock.patch.object(inl_transistors, "NGSPICE", command):
+            counts = inl_transistors.run_loops([1.25e-6], WINDOW, self.workdir, "header.spice", "cells.spice", 1, 120)
+        self.assertEqual(counts, {1.25e-6: COUNT})
+        deck = (self.workdir / "loop_1250na" / "loop_long.sp").read_text().splitlines()
+        self.assertEqual(deck[1], ".param rsens=1.160000e+06 cpin=1.000000e-11 window=256")
+        self.assertIn(".param range=1", deck)
+        self.assertNotIn(".param range=0", deck)
 
     def test_failed_run_stops_the_other(self):
         start = time.monotonic()
@@ -191,7 +221,7 @@ class RunTest(unittest.TestCase):
         command = [sys.executable, "-c", FAKE_NGSPICE, "pass", "pass", str(case)]
         with mock.patch.object(inl_transistors, "NGSPICE", command), \
                 self.assertRaisesRegex(inl_transistors.LoopError, "out of interval"):
-            inl_transistors.run_loops([5e-6], WINDOW, self.workdir, "header.spice", "cells.spice", 120)
+            inl_transistors.run_loops([5e-6], WINDOW, self.workdir, "header.spice", "cells.spice", 0, 120)
 
     def test_time_out_stops_the_runs(self):
         start = time.monotonic()

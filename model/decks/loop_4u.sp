@@ -16,12 +16,12 @@ rrst rst_src rst_n 1k
 ven en_src 0 pwl(0 0 500n 0 501n {vdd})
 ren en_src en 1k
 
-* 4.0 uA: (1.8 V - 0.35 V) / 362.5 kOhm
+* 4.0 uA: (1.8 V - 0.35 V) / 362.5 kOhm, a quarter of that in range 1
 xrefs 0 vrefhi vreflo vdump vret bench_refs
-rsens sensor pin 362.5k
+rsens sensor pin {362.5k*(1+3*range)}
 cpin pin 0 20p
 
-xchip vdd vdig 0 clk rst_n en pin vrefhi vreflo vdump vret count ready done insigma_chip window=256
+xchip vdd vdig 0 clk rst_n en pin vrefhi vreflo vdump vret count ready done insigma_chip window=256 range={range}
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 .include benches/chip.spice
 .include benches/refs.spice
 
-* The harness adds .param rsens, cpin and window for each run.
+* The harness adds .param rsens, cpin and window for each run, and range with the corner.
 
 * supplies
 vsup vdd 0 {vdd}
@@ -23,7 +23,7 @@ xrefs 0 vrefhi vreflo vdump vret bench_refs
 rsens sensor pin {rsens}
 cpin pin 0 {cpin}
 
-xchip vdd vdig 0 clk rst_n en pin vrefhi vreflo vdump vret count ready done insigma_chip window={window}
+xchip vdd vdig 0 clk rst_n en pin vrefhi vreflo vdump vret count ready done insigma_chip window={window} range={range}
 
 * end of the first window, 14.5 us of wake after the clock edge at 500 ns
 * en crosses the bridge's threshold together with that edge, and the controller takes it there.

@@ -1,6 +1,7 @@
 * Model parameters: charge per decision
 
 .param rsens=290k v0=0.43 dump_level=0.35 rdump=100 twice=0
+.csparam range_set={range}
 
 * supplies, references and the V2I bias
 Vdd vdd 0 {vdd}
@@ -26,6 +27,10 @@ Cwire pin_ext 0 150f
 Vph ph_s 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 Rph ph_s ph 500
 Rrst loop_rst 0 500
+
+* full-scale range
+Vrange range_s 0 {range*vdd}
+Rrange range_s range_sel 200
 Vtk tk_s 0 pwl(0 0 0.26u 0 0.261u {vdd} 0.376u {vdd} 0.377u 0 0.51u 0 0.511u {vdd*twice} 0.626u {vdd*twice} 0.627u 0)
 Rtk tk_s take 500
 .ic v(pin_ext)={v0}
@@ -33,7 +38,7 @@ Rtk tk_s take 500
 * meter the reference core's pin and the first stage's feed-forward capacitor apart
 Vff pin_ext pin_ff 0
 Xgm vdd 0 vrefhi vreflo pin_ff top bot sel o1 ib_cbuf vdd cbuf_gm
-Xcore vdd 0 o1 top bot pin vdump ph take loop_rst sel ib_ref vdd refcore
+Xcore vdd 0 o1 top bot pin vdump ph take loop_rst sel ib_ref vdd range_sel refcore
 
 * Resolve the charge to 0.1 fC
 .option reltol=1e-4 abstol=1e-14 chgtol=1e-16
@@ -42,10 +47,23 @@ Xcore vdd 0 o1 top bot pin vdump ph take loop_rst sel ib_ref vdd refcore
 set num_threads=1
 save v(pin_ext) i(vmeas) i(vff)
 
+* set the full-scale slopes and the pin steps of the range
+* Range 1 draws a quarter of the charge at a quarter of the current. Its pin points sit one 10 pF draw
+* (40 mV) either side of the opening level, half as far as in range 0, and so still 80 mV apart for the fit.
+* The resistances are quoted, because set would print 290k as 290000.
+set r_full = "290k"
+set r_double = "145k"
+set pin_step = 0.08
+if range_set > 0.5
+  set r_full = "1.16Meg"
+  set r_double = "580k"
+  set pin_step = 0.04
+end
+
 * calibrate the start so that S_pin opens with the pin at 0.35 V, at three slopes
 let start = vector(3)
 let k = 0
-foreach r 145Meg 290k 145k
+foreach r 145Meg $r_full $r_double
   alterparam rsens = $r
   alterparam v0 = 0.43
   reset
@@ -75,7 +93,7 @@ end
 
 * move the pin at opening, at the low slope
 alterparam rsens = 145Meg
-foreach shift -0.08 0.08
+foreach shift -$pin_step $pin_step
   let vstart = start[0] + $shift
   alterparam v0 = $&vstart
   reset
@@ -107,7 +125,7 @@ echo "point rsens=145Meg dump=0.35 rdump=1k q_fc=$&q_fc v_open=$&vend"
 
 * draw twice at the full-scale slope of 20 pF
 alterparam rdump = 100
-alterparam rsens = 290k
+alterparam rsens = $r_full
 let vstart = start[1]
 alterparam v0 = $&vstart
 alterparam twice = 1

@@ -20,13 +20,17 @@ Rph ph_s ph 200
 Vrst rst_s 0 dc 0 pwl(0 {vdd} 490n {vdd} 491n 0)
 Rrst rst_s loop_rst 200
 
+* full-scale range
+Vrange range_s 0 {range*vdd}
+Rrange range_s range_sel 200
+
 * take 10 ns after ph rises, in three periods of four
 Vtk tk_s 0 pulse(0 {vdd} 10n 1n 1n 113n 250n)
 Vgate gate_s 0 pulse(0 1 0 0.1n 0.1n 749.8n 1u)
 Btake take_g 0 V = v(tk_s) * v(gate_s)
 Rtk take_g take 200
 
-Xdut vdd 0 vint vret ph take ib_steer loop_rst vdd steer
+Xdut vdd 0 vint vret ph take ib_steer loop_rst vdd range_sel steer
 
 .control
 set num_threads=1
