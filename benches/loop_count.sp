@@ -34,6 +34,9 @@ xchips vdd vdig 0
 + clk2 rst_n en pin2 vrefhi2 vreflo2 vdump2 vret2 count2 ready2 done2
 + insigma_chip_pair window_a=256 window_b=256 range_a={range} range_b={range}
 
+* KLU takes a fifth off the run time of the whole loop against the default sparse solver
+.option klu
+
 .control
 set num_threads=1
 save count4 count2 ready4 ready2 pin4 pin2

@@ -28,6 +28,9 @@ rsens sensor pin {290k*(1+3*range)}
 cpin pin 0 20p
 xchip vdd vdig 0 clk rst_n en pin vrefhi vreflo vdump vret count ready done insigma_chip window=256 range={range}
 
+* KLU takes a fifth off the run time of the whole loop against the default sparse solver
+.option klu
+
 .control
 set num_threads=1
 save pin vreflo vrefhi vdump count vsup#branch vmeter_hi#branch vmeter_lo#branch vmeter_ret#branch

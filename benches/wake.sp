@@ -33,6 +33,9 @@ xchips vdd vdig 0
 + insigma_chip_pair window_a=64 window_b=64 range_a={range} range_b={range}
 .ic v(pin5)=1.8 v(pin4)=1.8
 
+* KLU takes a fifth off the run time of the whole loop against the default sparse solver
+.option klu
+
 .control
 set num_threads=1
 save count5 count4 done5 done4 pin5 pin4

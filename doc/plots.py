@@ -16,6 +16,8 @@ BENCHES = ("model_inl", "buffer_ac", "v2i_start")
 INL_CAPACITANCES_PF = (10, 20, 40)
 INL_COLUMNS = ["current_a", "count", "trimmed_count", "error_pct_fs"]
 INL_LIMIT_PCT = 0.15
+# run folder suffix of the rows taken at range = 1
+RANGE1_SUFFIX = "range_1"
 WINDOW_S = 1e-3
 
 PIN_CAPACITANCES_PF = (10, 40)
@@ -202,16 +204,21 @@ def steady_stretch(rows, path):
 
 # Data
 
+def read_inl_set(model):
+    inl_set = {cpin: read_inl(model / f"inl_{cpin}pf.csv") for cpin in INL_CAPACITANCES_PF}
+    if len({tuple(currents) for currents in inl_set.values()}) != 1:
+        raise PlotError(f"the INL files in {model} hold different currents")
+    return inl_set
+
+
 def load(roots, corner):
     data = {}
 
-    # read the model's linearity and pin traces
+    # read the model's linearity in both ranges and its pin traces
     model = run_folder(roots["model_inl"], corner)
-    qref0 = read_qref0(model / "model_params.txt")
-    data["inl"] = {cpin: read_inl(model / f"inl_{cpin}pf.csv") for cpin in INL_CAPACITANCES_PF}
-    data["qref0"] = qref0
-    if len({tuple(currents) for currents in data["inl"].values()}) != 1:
-        raise PlotError(f"the INL files in {model} hold different currents")
+    data["qref0"] = read_qref0(model / "model_params.txt")
+    data["inl"] = read_inl_set(model)
+    data["inl_range1"] = read_inl_set(run_folder(roots["model_inl"], f"{corner}_{RANGE1_SUFFIX}"))
     data["pin"] = {}
     for cpin in PIN_CAPACITANCES_PF:
         path = model / f"pin_{cpin}pf.txt"
@@ -271,16 +278,16 @@ def plot_windows(axis, values_by_cpin, label):
     axis.grid(True, which="both", linewidth=0.4, alpha=0.5)
 
 
-def plot_inl(data, out):
+def plot_inl(inl_set, out, name):
     figure, (axis,) = new_figure()
     errors = {cpin: {current: [window[2] for window in windows] for current, windows in currents.items()}
-              for cpin, currents in data["inl"].items()}
+              for cpin, currents in inl_set.items()}
     plot_windows(axis, errors, "INL after two-point trim (%FS)")
     for sign in (1, -1):
         axis.axhline(sign * INL_LIMIT_PCT, color="0.3", linestyle="--", linewidth=1.0,
                      label=f"limit {INL_LIMIT_PCT} %FS" if sign > 0 else None)
     axis.legend(fontsize=8, loc="lower left")
-    save(figure, out, "plot_inl.png")
+    save(figure, out, name)
 
 
 def plot_count_error(data, out):
@@ -373,7 +380,8 @@ def main():
 
     # draw every plot
     try:
-        plot_inl(data, args.out)
+        plot_inl(data["inl"], args.out, "plot_inl.png")
+        plot_inl(data["inl_range1"], args.out, "plot_inl_range1.png")
         plot_count_error(data, args.out)
         plot_pin(data, args.out)
         plot_buffer_loop(data, args.out)

@@ -5,6 +5,8 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
@@ -90,15 +92,39 @@ def compose(deck_path, header, netlist, range_sel):
             body.append((ROOT / parts[1]).read_text())
         else:
             body.append(line)
+    # set the range last, so that it overrides a default that the deck gives itself
+    for index in range(len(body) - 1, -1, -1):
+        if body[index].strip().lower() == ".end":
+            body.insert(index, f".param range={range_sel}")
+            break
+    else:
+        body.append(f".param range={range_sel}")
     text = "\n".join(body).replace("$ROOT", str(ROOT))
-    return f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n.param range={range_sel}\n{text}\n"
+    return f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n{text}\n"
+
+
+def spare_cores():
+    """Whether runs may go side by side. On a busy machine every other run slowed down more than
+    the side-by-side runs gained."""
+    return os.getloadavg()[0] < (os.cpu_count() or 1) - 2
+
+
+def write_spiceinit(workdir):
+    """Write the run folder's .spiceinit through a rename, so that a run starting beside it never reads half a file."""
+    path = pathlib.Path(workdir) / ".spiceinit"
+    text = SPICEINIT.format(root=ROOT)
+    if path.exists() and path.read_text() == text:
+        return
+    partial = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def run_deck(name, workdir, header, netlist, range_sel, deck_path=None):
     """Run one deck in workdir and return its log; fail on any simulator error."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    write_spiceinit(workdir)
     deck = workdir / f"{name}.sp"
     deck.write_text(compose(deck_path or DECKS / f"{name}.sp", header, netlist, range_sel))
     print(f"extract: running {name} in range {range_sel}", flush=True)
@@ -266,21 +292,24 @@ def extract(workdir, header, netlist, range_sel):
     workdir = pathlib.Path(workdir)
     params = {"range_sel": range_sel}
 
-    log = run_deck("qref", workdir, header, netlist, range_sel)
-    params.update(qref_from_log(log))
+    # run the four block decks, side by side when there are cores to spare
+    names = ["qref", "integ", "steer", "cmp"]
+    write_spiceinit(workdir)
+    with ThreadPoolExecutor(max_workers=len(names) if spare_cores() else 1) as pool:
+        runs = [pool.submit(run_deck, name, workdir, header, netlist, range_sel) for name in names]
+        logs = dict(zip(names, [run.result() for run in runs]))
 
-    log = run_deck("integ", workdir, header, netlist, range_sel)
+    params.update(qref_from_log(logs["qref"]))
+
     params.update(fit_gm(read_sweep(workdir / "gm_sweep.txt")))
-    params["cint"] = need(figures(log), "cint_pf", "integ") * 1e-12
+    params["cint"] = need(figures(logs["integ"]), "cint_pf", "integ") * 1e-12
 
-    log = run_deck("steer", workdir, header, netlist, range_sel)
-    values = figures(log)
+    values = figures(logs["steer"])
     params["rreturn"] = need(values, "rreturn_kohm", "steer") * 1e3
     params["ccouple"] = need(values, "ccouple_pf", "steer") * 1e-12
     params["qsteer"] = need(values, "qsteer_fc", "steer") * 1e-15
 
-    log = run_deck("cmp", workdir, header, netlist, range_sel)
-    values = figures(log)
+    values = figures(logs["cmp"])
     if need(values, "wrong_take", "cmp") != 0:
         raise ExtractionError("cmp: take rose for an input below the threshold")
     params["tcmp"] = need(values, "tcmp_ns", "cmp") * 1e-9

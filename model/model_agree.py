@@ -1,6 +1,5 @@
 # Model count against the transistor loop at 4.0 uA
 import concurrent.futures
-import os
 import sys
 
 import extract
@@ -12,24 +11,32 @@ RSENS = 362.5e3
 CPIN = 20.15e-12
 WINDOW = 256
 
+# The range 1 count ratio is taken from this run, so range 1 converts 1.0 and 0.5 uA side by side
+# in the loop_count deck and saves a run of its own.
+TRANSISTOR_DECKS = {0: ("loop_4u", None, "n_transistor"),
+                    1: ("loop_count", extract.ROOT / "benches" / "loop_count.sp", "n4")}
+
 
 def main():
     try:
         workdir, header, netlist = extract.corner_environment()
         range_sel = extract.range_from_environment()
+        name, deck_path, count = TRANSISTOR_DECKS[range_sel]
 
         # run the transistor loop beside the block runs when the machine has a core to spare
-        # Side by side on a busy machine, every other run slowed down more than this one gained.
-        if os.getloadavg()[0] < (os.cpu_count() or 1) - 2:
+        if extract.spare_cores():
+            extract.write_spiceinit(workdir)
             with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-                loop_run = pool.submit(extract.run_deck, "loop_4u", workdir, header, netlist, range_sel)
+                loop_run = pool.submit(extract.run_deck, name, workdir, header, netlist, range_sel, deck_path)
                 params = extract.extract(workdir, header, netlist, range_sel)
                 log = loop_run.result()
         else:
             params = extract.extract(workdir, header, netlist, range_sel)
-            log = extract.run_deck("loop_4u", workdir, header, netlist, range_sel)
+            log = extract.run_deck(name, workdir, header, netlist, range_sel, deck_path)
         params_path = extract.save_parameters(workdir, params)
-        n_transistor = extract.need(extract.figures(log), "n_transistor", "loop_4u")
+        values = extract.figures(log)
+        n_transistor = extract.need(values, count, name)
+        ratio = extract.need(values, "ratio", name) if range_sel == 1 else None
 
         # run the model on the same window
         rsens = RSENS * extract.current_ratio(range_sel)
@@ -39,6 +46,8 @@ def main():
         print(f"model_agree: {error}", file=sys.stderr)
         return 1
 
+    if ratio is not None:
+        print(f"ratio = {ratio:.4f}")
     print(f"n_transistor = {n_transistor:.0f}")
     print(f"n_model = {n_model}")
     print(f"dn = {n_model - n_transistor:.0f}")

@@ -1,4 +1,5 @@
 # Model linearity after a two-point trim
+import concurrent.futures
 import pathlib
 import sys
 
@@ -56,9 +57,16 @@ def main():
         currents = currents_for(range_sel)
         params_path = extract.save_parameters(workdir, extract.extract(workdir, header, netlist, range_sel))
 
+        # run the pin capacitances side by side when there are cores to spare
+        workers = len(PIN_CAPACITANCES) if extract.spare_cores() else 1
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            runs = {cpin: pool.submit(loop.run, params_path, jobs_for(cpin, currents, range_sel), workdir,
+                                      f"inl_{cpin * 1e12:.0f}pf")
+                    for cpin in PIN_CAPACITANCES}
+            records_by_cpin = {cpin: run.result() for cpin, run in runs.items()}
+
         results, averages = {}, {}
-        for cpin in PIN_CAPACITANCES:
-            records = loop.run(params_path, jobs_for(cpin, currents, range_sel), workdir, f"inl_{cpin * 1e12:.0f}pf")
+        for cpin, records in records_by_cpin.items():
             results[cpin], averages[cpin] = judge(records, cpin, currents, workdir)
             print(f"model_inl: {cpin * 1e12:.0f} pF gives {results[cpin]:.4f} %FS, "
                   f"{averages[cpin]:.4f} %FS averaged over the phases", flush=True)

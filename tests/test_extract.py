@@ -315,14 +315,20 @@ class RangeTest(unittest.TestCase):
 
 class ComposeTest(unittest.TestCase):
     def test_range_follows_the_netlist(self):
-        print("  composed deck holds .param range after the corner's files")
+        print("  composed deck holds .param range after the corner's files, just before .end")
         for range_sel in (0, 1):
             with self.subTest(range_sel=range_sel):
                 lines = extract.compose(CASES / "range_deck.sp", "header.spice", "cells.spice", range_sel).splitlines()
-                self.assertEqual(lines[:4], ["* Range deck", '.include "header.spice"', '.include "cells.spice"',
-                                             f".param range={range_sel}"])
+                self.assertEqual(lines[:3], ["* Range deck", '.include "header.spice"', '.include "cells.spice"'])
+                self.assertEqual(lines[-2:], [f".param range={range_sel}", ".end"])
                 self.assertEqual(lines.count(f".param range={range_sel}"), 1)
                 self.assertIn("Vrange range_s 0 {range*vdd}", lines)
+
+    def test_range_overrides_the_deck_default(self):
+        print("  composed range comes after a deck's own default, which ngspice then drops")
+        lines = extract.compose(CASES / "range_deck_default.sp", "h", "n", 1).splitlines()
+        self.assertLess(lines.index(".param range=0"), lines.index(".param range=1"))
+        self.assertEqual(lines[-2:], [".param range=1", ".end"])
 
     def test_model_decks_take_the_range(self):
         print("  qref and steer decks leave range to the composer")

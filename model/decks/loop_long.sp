@@ -29,6 +29,9 @@ xchip vdd vdig 0 clk rst_n en pin vrefhi vreflo vdump vret count ready done insi
 * en crosses the bridge's threshold together with that edge, and the controller takes it there.
 .csparam t_done={15u + window*250n}
 
+* KLU takes a fifth off the run time of the whole loop against the default sparse solver
+.option klu
+
 .control
 set num_threads=1
 save count ready
