@@ -11,13 +11,11 @@ from matplotlib.lines import Line2D
 from matplotlib.ticker import EngFormatter
 
 DEFAULT_RUNS = "build/signoff/insigma/spec"
-BENCHES = ("model_inl", "buffer_ac", "v2i_start")
+BENCHES = ("model_inl", "model_inl_range1", "buffer_ac", "v2i_start")
 
 INL_CAPACITANCES_PF = (10, 20, 40)
 INL_COLUMNS = ["current_a", "count", "trimmed_count", "error_pct_fs"]
 INL_LIMIT_PCT = 0.15
-# run folder suffix of the rows taken at range = 1
-RANGE1_SUFFIX = "range_1"
 WINDOW_S = 1e-3
 
 PIN_CAPACITANCES_PF = (10, 40)
@@ -218,7 +216,7 @@ def load(roots, corner):
     model = run_folder(roots["model_inl"], corner)
     data["qref0"] = read_qref0(model / "model_params.txt")
     data["inl"] = read_inl_set(model)
-    data["inl_range1"] = read_inl_set(run_folder(roots["model_inl"], f"{corner}_{RANGE1_SUFFIX}"))
+    data["inl_range1"] = read_inl_set(run_folder(roots["model_inl_range1"], corner))
     data["pin"] = {}
     for cpin in PIN_CAPACITANCES_PF:
         path = model / f"pin_{cpin}pf.txt"

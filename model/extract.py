@@ -62,6 +62,15 @@ def range_from_environment():
     return range_from(os.environ.get("SIGNOFF_RANGE"))
 
 
+def range_from_arguments(arguments):
+    """Range from "--range N" on the command line, else from signoff's environment."""
+    if not arguments:
+        return range_from_environment()
+    if len(arguments) != 2 or arguments[0] != "--range":
+        raise ExtractionError(f"arguments {' '.join(arguments)!r} are not --range 0 or --range 1")
+    return range_from(arguments[1])
+
+
 def current_ratio(range_sel):
     """Range 0's currents over the range's. Range 1 uses one of the four Cref units."""
     return 1 + 3 * range_sel

@@ -17,10 +17,10 @@ TRANSISTOR_DECKS = {0: ("loop_4u", None, "n_transistor"),
                     1: ("loop_count", extract.ROOT / "benches" / "loop_count.sp", "n4")}
 
 
-def main():
+def main(arguments=()):
     try:
         workdir, header, netlist = extract.corner_environment()
-        range_sel = extract.range_from_environment()
+        range_sel = extract.range_from_arguments(arguments)
         name, deck_path, count = TRANSISTOR_DECKS[range_sel]
 
         # run the transistor loop beside the block runs when the machine has a core to spare
@@ -55,4 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

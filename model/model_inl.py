@@ -50,10 +50,10 @@ def judge(records, cpin, currents, workdir):
     return abs(inl.worst(rows)[3]), abs(inl.worst(averaged)[3])
 
 
-def main():
+def main(arguments=()):
     try:
         workdir, header, netlist = extract.corner_environment()
-        range_sel = extract.range_from_environment()
+        range_sel = extract.range_from_arguments(arguments)
         currents = currents_for(range_sel)
         params_path = extract.save_parameters(workdir, extract.extract(workdir, header, netlist, range_sel))
 
@@ -94,4 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

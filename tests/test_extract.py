@@ -307,6 +307,16 @@ class RangeTest(unittest.TestCase):
         with mock.patch.dict(extract.os.environ, clear=True):
             self.assertEqual(extract.range_from_environment(), 0)
 
+    def test_range_from_arguments(self):
+        print("  --range on the command line sets the range, nothing leaves it to the environment")
+        self.assertEqual(extract.range_from_arguments(["--range", "1"]), 1)
+        self.assertEqual(extract.range_from_arguments(["--range", "0"]), 0)
+        with mock.patch.dict(extract.os.environ, {"SIGNOFF_RANGE": "1"}):
+            self.assertEqual(extract.range_from_arguments([]), 1)
+        for arguments in (["--range"], ["--range", "2"], ["-r", "1"], ["--range", "1", "x"]):
+            with self.subTest(arguments=arguments), self.assertRaises(extract.ExtractionError):
+                extract.range_from_arguments(arguments)
+
     def test_full_scale(self):
         self.assertEqual(extract.full_scale_for(0), 5e-6)
         self.assertEqual(extract.full_scale_for(1), 1.25e-6)
