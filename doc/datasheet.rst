@@ -8,7 +8,9 @@ first integrator of a charge-balancing second-order delta-sigma loop. Each
 clock period the macro either draws a reference charge Qref = 4 pF x 0.4 V =
 1.6 pC from the pin or not, and the number of draws N in a window of Tmeas
 gives the current as I = N·Qref/Tmeas. Full scale is 5 uA at a 4 MHz clock,
-which is 3125 counts in a 1 ms window. A current-steering inner loop keeps the
+which is 3125 counts in a 1 ms window. A second range, selected by the
+``range`` pin, draws a quarter of that charge for a 1.25 uA full scale and
+four times the resolution, for sensors of several MOhm. A current-steering inner loop keeps the
 loop stable over the whole pin capacitance range and leaves the pin average on
 its set point, 0.35 V. The macro runs from 1.62 to 1.98 V and -40 to 85 C, and
 powers down between readings.
@@ -58,6 +60,10 @@ Pins
    * - ``window[15:0]``
      - in
      - window length in clock cycles, 0 holds the counter
+   * - ``range``
+     - in
+     - full-scale range, taken at wake: 0 for 5 uA (Qref 1.6 pC), 1 for
+       1.25 uA (Qref 0.4 pC)
    * - ``count[15:0]``
      - out
      - decisions in the last complete window
@@ -109,6 +115,10 @@ follows until ``window`` is set to a non-zero length again, which starts a
 new window at the next clock edge without a new wake. A count above 65535
 saturates.
 
+``range`` is a static setting. The controller takes it when the bias turns
+on after ``en`` rises, so a change while converting takes effect at the next
+wake. Set it before you raise ``en``.
+
 Operation
 ---------
 
@@ -128,15 +138,23 @@ later. The pin then floats up to the sensor supply, so no sensor current flows
 through the macro. On the next wake ``count`` reads 0 and ``ready`` is low
 until the first window completes.
 
-The current follows from a two-point trim. Read N at two known currents (for
-example 10 nA and 5 uA, averaging several windows at each), and take
+In range 1 one of Cref's four 1 pF units serves the pin and the other three
+keep their top plates on ``vdump``, so Qref is 0.4 pC and still independent
+of the pin voltage. The steering sink drops to a quarter with it, so the loop
+behaves as in range 0 with every voltage step a quarter as large. A window
+gives the same count at a quarter of the current.
+
+The current follows from a two-point trim in each range. Read N at two known
+currents (for example 10 nA and 5 uA in range 0, or 2.5 nA and 1.25 uA in
+range 1, averaging several windows at each), and take
 I = I_low + (N - N_low)·(I_high - I_low)/(N_high - N_low). The trim removes
-Qref's corner spread (1432 to 1818 fC over the corners) and the offsets.
+Qref's corner spread (1426 to 1812 fC over the corners in range 0, 357 to
+453 fC in range 1) and the offsets.
 
 Electrical characteristics
 --------------------------
 
-The figures come from ``.ci/run`` on a clean clone of commit b743d31
+The figures come from ``.ci/run`` on a clean clone of commit a541bdb
 (``signoff run signoff/insigma.toml``, which ended SIGNOFF PASS). The corners are tt (1.8 V, 25 C),
 ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
 and C). Transistor figures come from benches in which the reference core is
@@ -161,60 +179,60 @@ from 1.8 V, 20 pF on the pin unless stated, 1 kOhm behind ``vrefhi`` and
      - 156 to 164 at tt
      - 159
      - 141
-     - 179
+     - 180
      - extracted
    * - N(4.0 uA)/N(2.0 uA)
      - 1.94 to 2.06
      - 2.013
      - 2.014
-     - 1.989
+     - 2.000
      - extracted
    * - Charge per decision, pin at 0.35 V, fC
      -
-     - 1619.7
-     - 1818.5
-     - 1432.7
+     - 1613.2
+     - 1811.8
+     - 1426.3
      - extracted
    * - Charge per decision, pin ramping as at 5 uA less as at 10 nA, fC
      - 4 max
-     - 0.655
-     - 0.625
-     - 0.903
+     - 0.861
+     - 0.849
+     - 1.106
      - extracted
    * - Pin average at 5 uA less its set point, mV
      - +-15
-     - -0.24
-     - -0.03
-     - -0.33
+     - -0.23
+     - 0.16
+     - -0.12
      - extracted
    * - Pin average, 10 mismatch samples at tt, mV
      - +-15
-     - -2.65 to 3.56
+     - -2.01 to 2.23
      -
      -
      - extracted
    * - INL after two-point trim, 1 ms, worst of 10, 20 and 40 pF, %FS
      - 0.15 max
-     - 0.066
-     - 0.055
-     - 0.086
+     - 0.091
+     - 0.089
+     - 0.095
      - model
    * - INL of the phase-averaged transfer, worst of 10, 20 and 40 pF, %FS
      -
-     - 0.056
-     - 0.033
-     - 0.062
+     - 0.067
+     - 0.053
+     - 0.070
      - model
    * - INL at 20 pF, %FS
      -
-     - 0.057
-     - 0.048
      - 0.065
+     - 0.047
+     - 0.058
      - model
    * - Model count less transistor count at 4.0 uA
      - +-2
      - -1
-     - 0
+     - 1
      - 0
      - model and extracted
    * - Enable to first valid window, us
@@ -223,11 +241,11 @@ from 1.8 V, 20 pF on the pin unless stated, 1 kOhm behind ``vrefhi`` and
      - 14.50
      - 14.50
      - extracted
-   * - Charge buffer phase margin, deg
+   * - Charge buffer phase margin, both ranges, deg
      - 55 min
-     - 74.8
-     - 73.0
-     - 71.1
+     - 74.6
+     - 72.7
+     - 70.9
      - extracted
    * - V2I phase margin, deg
      - 60 min
@@ -251,7 +269,7 @@ from 1.8 V, 20 pF on the pin unless stated, 1 kOhm behind ``vrefhi`` and
      - 1 max at ff_hot
      -
      -
-     - 0.346
+     - 0.440
      - extracted
    * - Comparator resolution at 1 mV, ns
      - 10 max
@@ -261,24 +279,159 @@ from 1.8 V, 20 pF on the pin unless stated, 1 kOhm behind ``vrefhi`` and
      - schematic
    * - Average current into ``vrefhi`` at 5 uA, nA
      - +-40
-     - 10.0
-     - 9.0
-     - 13.0
+     - 9.7
+     - 8.7
+     - 12.7
      - extracted
 
 The count at a given current follows Qref, which moves with the MIM
 capacitance corner, and the two-point trim removes it. The controller's
 leakage and timing are in the Controller section.
 
+In range 1 the same run gives the figures below. The loops convert a quarter
+of the range-0 currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 14
+
+   * - Characteristic, range 1
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Count at 1.0 uA, 256 cycles
+     -
+     - 159
+     - 141
+     - 179
+     - extracted
+   * - N(1.0 uA)/N(0.5 uA)
+     - 1.94 to 2.06
+     - 2.013
+     - 2.014
+     - 1.989
+     - extracted
+   * - Charge per decision, pin at 0.35 V, fC
+     -
+     - 403.6
+     - 453.1
+     - 357.0
+     - extracted
+   * - Pin average at 1.25 uA less its set point, mV
+     - +-15
+     - -0.20
+     - 0.10
+     - -0.26
+     - extracted
+   * - INL after two-point trim, 2.5 nA to 1.25 uA, 1 ms, worst of 10, 20
+       and 40 pF, %FS
+     - 0.15 max
+     - 0.096
+     - 0.089
+     - 0.103
+     - model
+   * - INL of the phase-averaged transfer, %FS
+     -
+     - 0.067
+     - 0.048
+     - 0.078
+     - model
+   * - Model count less transistor count at 1.0 uA
+     - +-2
+     - -1
+     - 0
+     - 0
+     - model and extracted
+   * - Charge buffer phase margin, deg
+     - 55 min
+     - 74.6
+     - 72.7
+     - 70.9
+     - extracted
+   * - Steering charge over that of range 0
+     - 0.225 to 0.275
+     - 0.247
+     - 0.251
+     - 0.246
+     - schematic
+   * - Supply current converting 1.25 uA, uA
+     -
+     - 435
+     - 404
+     - 484
+     - extracted
+
+Range 1 wakes as range 0 does: at tt the first valid window starts 14.50 us
+after enable, and its count lies 0.33 counts from the mean of the next three
+(``wake`` with ``range`` = 1, run once outside CI on the working tree of
+3a16980, before the loop decks moved to KLU).
+
 The plots below are drawn by ``doc/plots.py`` (``make plots``) from the tt
-bench output of the same run of b743d31, ``build/signoff/insigma/spec``.
+bench output of the same run of a541bdb, ``build/signoff/insigma/spec``.
+
+Temperature drift of the trimmed gain
+-------------------------------------
+
+You trim once at room temperature, so the gain then follows Qref over
+temperature. The table gives Qref at tt devices and 1.8 V with the references
+held, from the block deck that the model uses (``make gain-drift``, outside
+CI), and the change of a full-scale count from its 25 C value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 14 14 18
+
+   * - Range
+     - Temperature
+     - Qref, fC
+     - Drift from 25 C, ppm/C
+     - Full-scale count change, %FS
+   * - 0
+     - -40 C
+     - 1613.16
+     - -0.2
+     - -0.001
+   * - 0
+     - 25 C
+     - 1613.14
+     -
+     -
+   * - 0
+     - 85 C
+     - 1613.42
+     - 2.9
+     - -0.017
+   * - 1
+     - -40 C
+     - 403.67
+     - -1.4
+     - -0.009
+   * - 1
+     - 25 C
+     - 403.63
+     -
+     -
+   * - 1
+     - 85 C
+     - 403.68
+     - 2.0
+     - -0.012
+
+The figures come from ``make gain-drift`` at a541bdb with the extracted
+core. The count moves opposite to Qref.
+
+Note that the kit's MIM model has no temperature coefficient, so the figures
+hold only the drift of the circuit around Cref. The drift of the reference
+voltages is the system's and is not included.
 
 Linearity
 ---------
 
-The INL is judged on the model over 30 currents log-spaced from 10 nA to 5 uA,
-each in single 1 ms windows at 8 seeded loop phases, after a two-point trim
-through the means of 16 windows at 10 nA and at 5 uA. It is printed in % of
+The INL is judged on the model over 30 currents log-spaced from 10 nA to 5 uA
+(2.5 nA to 1.25 uA in range 1), each in single 1 ms windows at 8 seeded loop
+phases, after a two-point trim through the means of 16 windows at each end. It is printed in % of
 the full-scale count. One count is 0.032 %FS, so quantization alone reaches
 0.03 to 0.05 %FS. The INL of the phase-averaged transfer, the mean of the 8
 windows at each current, is printed beside it and shows the bow with less of
@@ -286,19 +439,25 @@ the quantization.
 
 While S_pin is closed the pin ramps at I/Cpin and the charge buffer follows it
 without lag, because a capacitor on the pin supplies the buffer's Miller
-current. Qref rises by only 0.66 fC between a still pin and 5 uA into 20 pF,
-and by 1.45 fC into 10 pF, at tt. Above about 300 nA the transfer still bows
-upward by up to 0.07 %FS at 10 pF before the trim. This follows the pin
-voltage at S_pin opening, which moves Qref by 0.047 fC/mV through the top
-plate's capacitance and sits lower as the pin swings wider at high current.
-With that term set to 0 the model gives 0.039 %FS at 10 pF at tt. A
-comparison with the transistors over 1 ms at 10 pF (``make inl-transistors``
-at tt) agreed within 1 count at 10 nA, 1.25, 2.5 and 5 uA.
+current. Qref rises by only 0.86 fC between a still pin and 5 uA into 20 pF
+at tt. The transfer still bows upward at high current before the trim. This
+follows the pin voltage at S_pin opening, which moves Qref by 0.048 fC/mV
+through the top plates' capacitance and sits lower as the pin swings wider at
+high current. Range 1 bows in the same way, since its pin steps, ramps and
+Qref all scale by a quarter. A comparison with the transistors over 1 ms at
+10 pF (``make inl-transistors`` at tt) agreed within 1 count at 10 nA, 1.25,
+2.5 and 5 uA before the top plate was split for range 1, and was not run
+again since.
 
 .. figure:: plot_inl.png
 
    INL after the two-point trim at tt, from the model (``model_inl``). Each
    dot is one 1 ms window, the lines are the means.
+
+.. figure:: plot_inl_range1.png
+
+   INL after the two-point trim in range 1 at tt, from the model
+   (``model_inl_range1``), 2.5 nA to 1.25 uA.
 
 .. figure:: plot_count_error.png
 
@@ -374,16 +533,16 @@ Controller
 The controller is synthesisable SystemVerilog (``rtl/insigma_ctrl.sv``) on
 sky130_fd_sc_hd. The kit's stock OpenROAD flow with the slow and fast
 libraries, a 5% derate and a hold margin routes it with 0 violations, a worst
-setup slack of 1.724 ns and a worst hold slack of 0.105 ns (``logic_flow``).
-It takes 525 cells in 4342 um2. Its leakage from the ff_100C_1v95 library,
+setup slack of 1.734 ns and a worst hold slack of 0.108 ns (``logic_flow``). Its leakage from the ff_100C_1v95 library,
 the fast library nearest above 85 C, is 5.25 uW, about 2.7 uA from ``vdig``
 at 1.95 V. This is not part of the analog power-down current.
 
 Its testbench around the model (``logic_bench``) checks windows from 1 to
 65535 cycles against the model's own record of draws, ``window`` lowered and
 raised in the middle of a window, ``window`` = 0,
-saturation, ``en`` falling in every phase of the wake, ``done`` and ``ready``
-and the 14.5 us start, with 0 failures. The reset test (``logic_reset``) finds
+saturation, ``en`` falling in every phase of the wake, ``done`` and ``ready``,
+the 14.5 us start, ``range`` taken at wake and held while converting, and
+range-1 counts at four times the range-0 count, with 0 failures. The reset test (``logic_reset``) finds
 no unknown output after reset through every power-down and wake sequence.
 
 Drawn core
@@ -392,14 +551,16 @@ Drawn core
 .. figure:: refcore_layout.png
 
    The reference core (``refcore``): the buffer's output stage, Cref as four
-   MIM units with the top plate toward the pin switch, the Miller network,
-   the plate switches and their drivers (``layout/refcore.py``).
+   MIM units on one bottom plate with the top plates toward the pin
+   switches, one unit's top plate routed apart for range 1, the Miller
+   network, the plate switches and their drivers (``layout/refcore.py``).
 
 Known limits
 ------------
 
-* The stretch INL of 0.05 %FS is not met (0.055 to 0.086 %FS at 10 pF over
-  the corners). The remaining bow follows the pin voltage at S_pin opening.
+* The stretch INL of 0.05 %FS is not met (0.089 to 0.095 %FS in range 0 and
+  0.089 to 0.103 %FS in range 1, at 10 pF, over the corners). The remaining
+  bow follows the pin voltage at S_pin opening.
 * ``vdump`` must be fed through 1 kOhm or less. Its level moves Qref by up to
   0.08 fC per mV.
 * The charge buffer's step error on mismatch is 95.6 uV at worst over 10

@@ -313,3 +313,30 @@ which is part of the pin capacitance and no charge per decision.
 Fix: ``benches/qref_slope.sp`` and ``model/decks/qref.sp`` meter the reference
 core's pin alone. ``qref.sp`` meters ``cbuf_gm``'s pin apart and gives the model
 the macro's own pin capacitance, ``cpin_macro_pf`` (0.433 pF at tt).
+
+Range-1 rows pushed CI past its 30 minutes
+------------------------------------------
+Seen: the first ``.ci/run`` with the second range (clean clone of 3a16980)
+took 39.8 minutes, 1835 s for the rows and 540 s for the planted faults. Every
+top-level run was slower than before, ``loop_pin`` at tt 261 s against 219 s
+for the same run of 2d8cd11 on an otherwise idle machine, and signoff queues
+the runs of rows with ``at = {range = 1}`` after every other run, so the
+range-1 ``loop_count`` runs (11 minutes each) started last.
+Cause: the added runs (``loop_count``, ``loop_pin``, ``model_agree`` and
+``model_inl`` in range 1) came to about 70 CPU minutes, and the loop decks ran
+on ngspice's default sparse solver.
+Fix: the loop decks solve with KLU (``loop_pin`` at tt 203 s in the same
+comparison), the range-1 count ratio is taken from the transistor run that
+``model_agree`` makes in range 1 (1.0 and 0.5 uA side by side), so range 1
+needs no ``loop_count`` run, and the block decks of the model and its three
+pin capacitances run side by side when the machine has cores to spare, which
+shortens the planted faults' reruns.
+
+Control-section vectors lost after a second analysis
+----------------------------------------------------
+Seen: ``steer_charge`` at range 1 stopped with "RHS qs_fc/(qsum/ndec*1e15)
+invalid" once it ran a second transient for the range-0 charge.
+Cause: ``let`` vectors belong to the plot of the analysis that was current
+when they were made, and ``reset`` with a new ``tran`` makes a new plot.
+Fix: the first charge is kept in a shell variable (``set qs_first``) and the
+loop over the two passes is a ``foreach`` over a word list.

@@ -1,10 +1,10 @@
 # Insigma
 
-Insigma is a hard macro on SKY130 that converts the current drawn through an off-chip resistive sensor into a count. The pin capacitance is the first integrator of a charge-balancing second-order delta-sigma loop. A Gm-C integrator compares the pin with its set point, and a clocked comparator decides once per clock whether a reference charge Qref = 4 pF x 0.4 V = 1.6 pC is drawn from the pin. Over a window of Tmeas the count N gives I = N·Qref/Tmeas, with a 5 uA full scale at a 4 MHz clock. On each decision a current-steering cell also removes about a quarter of Qref from the integrator and hands it back through a coupling capacitor, which keeps the loop stable for pin capacitances from 10 to 40 pF and leaves the pin average on its set point. The macro runs from 1.62 to 1.98 V and -40 to 85 C.
+Insigma is a hard macro on SKY130 that converts the current drawn through an off-chip resistive sensor into a count. The pin capacitance is the first integrator of a charge-balancing second-order delta-sigma loop. A Gm-C integrator compares the pin with its set point, and a clocked comparator decides once per clock whether a reference charge Qref = 4 pF x 0.4 V = 1.6 pC is drawn from the pin. Over a window of Tmeas the count N gives I = N·Qref/Tmeas, with a 5 uA full scale at a 4 MHz clock. A second range, set by the static input `range`, draws one quarter of Qref (1 pF x 0.4 V = 0.4 pC) for a 1.25 uA full scale, four times the resolution for sensors of high resistance. On each decision a current-steering cell also removes about a quarter of Qref from the integrator and hands it back through a coupling capacitor, which keeps the loop stable for pin capacitances from 10 to 40 pF and leaves the pin average on its set point. The macro runs from 1.62 to 1.98 V and -40 to 85 C.
 
 The inner-loop current steering follows M. Radfar, *Analog and Mixed-Signal Circuit Design for Internet of Things Applications*, PhD dissertation, University of California, Irvine, 2018, sections 2.2.6 and 2.3.5. The charge-returning steering cell, the return-to-zero switch drive and the separate reference pins are this design's own.
 
-Every analog block exists as hand-written transistors, and the reference core (`refcore`: the charge buffer's output stage, Cref and its switches) is drawn, DRC and LVS clean, and simulated from its extraction in every bench of `signoff/insigma.toml`. The whole loop counts in ngspice at every corner with the extracted core. A real-number SystemVerilog model of the front end, whose parameters come from block runs at each corner, runs the controller's RTL and gives the linearity over 1 ms windows. The controller has its own testbench around the model, a reset test and a pass through the OpenROAD flow. The datasheet is `doc/datasheet.rst`. Every row of the specification is met at every corner, `signoff/pending` is empty, and both configurations end SIGNOFF PASS. The stretch linearity of 0.05 %FS is not met (0.055 to 0.086 %FS).
+Every analog block exists as hand-written transistors, and the reference core (`refcore`: the charge buffer's output stage, Cref and its switches) is drawn, DRC and LVS clean, and simulated from its extraction in every bench of `signoff/insigma.toml`. The whole loop counts in ngspice at every corner with the extracted core. A real-number SystemVerilog model of the front end, whose parameters come from block runs at each corner, runs the controller's RTL and gives the linearity over 1 ms windows. The controller has its own testbench around the model, a reset test and a pass through the OpenROAD flow. The datasheet is `doc/datasheet.rst`. Every row of the specification and every row of the second range is met at every corner, `signoff/pending` is empty, and both configurations end SIGNOFF PASS. The stretch linearity of 0.05 %FS is not met in either range (0.089 to 0.103 %FS).
 
 ## Block diagram
 
@@ -13,24 +13,28 @@ Every analog block exists as hand-written transistors, and the reference core (`
                 |
      +----------+------------------------------+
      |          |                              |
-   S_pin      S_pre (wake hold only)     integ: Gm --> vint (Cint 8 pF)
+   S_pin, S_pin3  S_pre (wake hold only) integ: Gm --> vint (Cint 8 pF)
      |          |                          ^ vreflo           |      ^
-  Cref top --S_set-- vdump (2 pF on chip)                     |      | Cc 8 pF
+  Cref top, top3 --S_set, S_set3-- vdump (2 pF on chip)       |      | Cc 8 pF
   Cref bottom <-- refcore output stage          cmp vs vrefhi |    node n --R-- vret
      ^                                            | take (RZ) |      ^
-  cbuf_gm: pair A (bottom, sel), pair B (top, vreflo)         |      | sink 3.6 uA
+  cbuf_gm: pair A (bottom, sel), pair B (top, vreflo)         |      | sink 3.6 uA (0.9 uA in range 1)
      ^     XCFF 0.43 pF: pin --> mirror side (dummy fold in phase 1)
      ^                                            +--> refcore switches, steer
   v2i: I = vreflo / Rref --> 5 uA bias per block  dec --> controller counter
 ```
 
-The controller (`rtl/insigma_ctrl.sv`) drives the phase clock `ph` through a clock gate, `loop_rst` and `bias_en`, and counts `dec`. The kit's standard cells buffer every digital signal between the controller and the analog front end.
+The controller (`rtl/insigma_ctrl.sv`) drives the phase clock `ph` through a clock gate, `loop_rst`, `bias_en` and `range_sel`, and counts `dec`. The kit's standard cells buffer every digital signal between the controller and the analog front end.
 
 ## Operation
 
 On each rising edge of `ph` the comparator latches `vint` against `vrefhi`. Its `take` output rises only when the latch has resolved to 1 and is cleared while `ph` is low, so no switch ever acts on an old decision. While `take` is high, Cref's top plate is on the pin, the buffer moves its bottom plate until the voltage across Cref is 0 V, and Qref leaves the pin whatever the pin voltage is. The steering sink pulls 3.6 uA from node n for the same time. The pin keeps ramping at I/Cpin while S_pin is closed, and the bottom plate must follow it. A capacitor in `cbuf_gm`, `XCFF`, hangs on the pin and feeds the ramp's current into the mirror side of the first stage for exactly that time, which supplies the Miller current of the output stage, so the buffer follows the ramp without an input error and Qref does not rise with the current. While S_pin is open `XCFF` feeds a dummy fold, so it adds 0.43 pF to the pin and takes no charge per decision. A matched `XCBAL` loads the other side of the fold in the same phase, so the fold's common-mode settling after each phase edge does not reach the output. While `ph` is low the top plate returns to `vdump` and the buffer restores 0.4 V across Cref.
 
 When `en` rises, the controller synchronises it over two clock cycles, turns the bias on and holds the loop for 24 cycles with `loop_rst` (pin precharged to `vdump`, `vint` and node n held, latches cleared). It then lets the loop run for 32 cycles and starts the first window 14.5 us after `en`. Windows of `window` cycles follow back to back. At the end of each, `count` takes the number of decisions and `done` pulses for one cycle. `ready` stays high while `count` holds a valid window. When `en` falls, a window in progress is abandoned, every pin switch opens and the bias turns off, so the pin floats to the sensor supply and no sensor current flows. Every block takes `bias_en` and pulls each gate that its bias sets to the off rail, so nothing is left floating in power-down. `window` is taken at each window's start, so a new length takes effect from the next window and a window in progress always ends at the length it started with. A `window` of 0 taken at a window's start holds the counter until `window` is set again, and a count above 65535 saturates.
+
+### Second full-scale range
+
+Cref is four 1 pF MIM units in one 2 x 2 array on one bottom plate. Unit `XCR1` has its own top plate (`top`, which pair B senses) with its own S_pin and S_set, and the other three share `top3` with switches three times as wide, so in range 0 both plates settle with one time constant and the macro works as one 4 pF capacitor. In range 1 (`range_sel` high) S_pin3 stays open and S_set3 stays closed, so the three idle units keep their top plates on `vdump` and only `XCR1` serves the pin. Qref is then 0.4 pC and still does not depend on the pin voltage, and all four units keep the same surroundings. The shared bottom plate still steps 0.4 V on every draw and restore, which pushes 1.2 pC through the idle units into `vdump` and back, and the 2 pF decoupling and the source recover it well within the phase (`vdump_mv` in `loop_pin`, the level at the end of each restore). The steering sink is four 0.9 uA units, and in range 1 three of them have their gates pulled to `vss`, so the inner loop removes the same fraction beta of the smaller Qref and the loop keeps its dynamics, scaled by a quarter in voltage. The controller takes `range` through two synchronising flip-flops with the edge that turns the bias on, so a change while converting takes effect at the next wake.
 
 ## Ports
 
@@ -47,6 +51,7 @@ When `en` rises, the controller synchronises it over two clock cycles, turns the
 | `rst_n` | in | asynchronous reset of the controller, active low |
 | `en` | in | enable, asynchronous |
 | `window[15:0]` | in | window length in clock cycles |
+| `range` | in | full-scale range, 0 for 5 uA (Qref 1.6 pC), 1 for 1.25 uA (Qref 0.4 pC), taken at wake |
 | `count[15:0]` | out | decisions in the last complete window |
 | `done` | out | one-cycle pulse when `count` is updated |
 | `ready` | out | `count` holds a valid window |
@@ -66,83 +71,101 @@ The 2 pF on `vdump` closes the top plate's charge on chip at every restore and a
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit b743d31 on 2026-12-23, with an empty HOME and a copy of `shared/` beside it, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt, and ended SIGNOFF PASS. The clean-clone run of e3b15c8, which adds the planted fault `cbuf_gm_ff_top` and changes only documents besides, printed the same figures for every row. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The Source column says where a figure comes from: "extracted" means that the reference core (`refcore`) is simulated from its Magic extraction (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, "model" means the real-number model with parameters from block runs of the same kind at that corner, and "logic" means the controller's RTL or netlist. Note that the tool labels every transistor figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
+The figures below come from `.ci/run` on a clean clone of commit a541bdb on 2026-12-23, with an empty HOME and a copy of `shared/` beside it, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt, and ended SIGNOFF PASS. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The Source column says where a figure comes from: "extracted" means that the reference core (`refcore`) is simulated from its Magic extraction (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, "model" means the real-number model with parameters from block runs of the same kind at that corner, and "logic" means the controller's RTL or netlist. Note that the tool labels every transistor figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| `count_ratio`, N(4 uA)/N(2 uA) | 1.94 to 2.06 | 2.013 (159/79) | 2.014 (141/70) | 1.989 (179/90) | `loop_count` | extracted |
+| `count_ratio`, N(4 uA)/N(2 uA) | 1.94 to 2.06 | 2.013 (159/79) | 2.014 (141/70) | 2.000 (180/90) | `loop_count` | extracted |
 | `count_4u_typical` | 156 to 164 | 159 | | | `loop_count` | extracted |
-| `pin_deviation`, mV | +-15 | -0.24 | -0.03 | -0.33 | `loop_pin` | extracted |
-| `pin_deviation_mismatch`, mV, 10 samples | +-15 | -2.65 to 3.56 | | | `loop_pin` | extracted |
-| `buffer_phase_margin`, deg | 55 min | 74.8 | 73.0 | 71.1 | `buffer_ac` | extracted |
+| `pin_deviation`, mV | +-15 | -0.23 | 0.16 | -0.12 | `loop_pin` | extracted |
+| `pin_deviation_mismatch`, mV, 10 samples | +-15 | -2.01 to 2.23 | | | `loop_pin` | extracted |
+| `buffer_phase_margin`, deg, both ranges | 55 min | 74.6 | 72.7 | 70.9 | `buffer_ac` | extracted |
 | `v2i_phase_margin`, deg | 60 min | 94.5 | 99.3 | 91.2 | `v2i_ac` | schematic |
 | `v2i_startup`, us, -40 C / 85 C | 5 max | 1.40 / 1.52 | 1.46 / 1.71 | 1.24 / 1.32 | `v2i_start` | schematic |
 | `wake_to_valid`, us | 20 max | 14.50 | 14.50 | 14.50 | `wake` | extracted |
-| `powerdown_current`, uA | 1 max | | | 0.346 | `powerdown` | extracted |
+| `powerdown_current`, uA | 1 max | | | 0.440 | `powerdown` | extracted |
 | `active_current`, uA | 500 max | 437 | | | `loop_pin` | extracted |
-| `model_agreement`, counts | +-2 | -1 (158/159) | 0 (141/141) | 0 (179/179) | `model_agree` | model and extracted |
-| `inl`, %FS, worst of 10, 20, 40 pF | 0.15 max | 0.066 | 0.055 | 0.086 | `model_inl` | model |
-| `inl_stretch`, %FS | 0.05 max, stretch | 0.066 (missed) | 0.055 (missed) | 0.086 (missed) | `model_inl` | model |
+| `model_agreement`, counts | +-2 | -1 (158/159) | 1 (142/141) | 0 (180/180) | `model_agree` | model and extracted |
+| `inl`, %FS, worst of 10, 20, 40 pF | 0.15 max | 0.091 | 0.089 | 0.095 | `model_inl` | model |
+| `inl_stretch`, %FS | 0.05 max, stretch | 0.091 (missed) | 0.089 (missed) | 0.095 (missed) | `model_inl` | model |
 | `logic_bench`, failures | 0 max | 0 | | | `logic_bench` | logic |
 | `logic_reset`, unknown outputs | 0 max | 0 | | | `logic_reset` | logic |
 | `flow_violations` | 0 max | 0 | | | `logic_flow` | logic |
-| `flow_setup_slack`, ns | 0 min | 1.724 | | | `logic_flow` | logic |
-| `flow_hold_slack`, ns | 0 min | 0.105 | | | `logic_flow` | logic |
+| `flow_setup_slack`, ns | 0 min | 1.734 | | | `logic_flow` | logic |
+| `flow_hold_slack`, ns | 0 min | 0.108 | | | `logic_flow` | logic |
 
-The INL at 10, 20 and 40 pF is 0.066, 0.057 and 0.048 %FS at tt, 0.055, 0.048 and 0.040 at ss_cold, and 0.086, 0.065 and 0.054 at ff_hot. The INL of the phase-averaged transfer (`inl_avg_pct`, the mean of the 8 windows at each current, printed beside the row) is 0.056, 0.033 and 0.031 %FS at tt, 0.033, 0.023 and 0.018 at ss_cold, and 0.062, 0.040 and 0.029 at ff_hot. Before the ramp feed-forward the row missed at 10 pF (0.154, 0.146 and 0.159 %FS in the `.ci/run` of 6d6bfe2). What bows the transfer now is mostly the pin voltage at S_pin opening, which moves Qref by 0.047 fC/mV through the top plate's capacitance and sits lower as the pin swings wider at high current. The model with that term set to 0 gives 0.039 %FS at 10 pF at tt (the parameters of the same run, outside CI). The stretch row (0.05 %FS) is missed at every corner and gates nothing. `make inl-transistors` compared the model with the transistors over 1 ms at 10 pF at tt and found them within 1 count at 10 nA, 1.25, 2.5 and 5 uA (R15 of `doc/design_review.rst`). The controller's leakage from the cell library (ff_100C_1v95) is 5.25 uW, about 2.7 uA from `vdig` at 1.95 V, which the analog `powerdown_current` row does not include. The flow places 525 cells (taps included, fill excluded) in 4342 um2 on an 8785 um2 die.
+The rows of the second range are the project's own, in `signoff/insigma.toml`. The transistor loops convert a quarter of the range-0 currents on 20 pF for 256 cycles.
 
-The counts in 256 cycles follow Qref, which moves with the MIM corner (1619.7 fC at tt, 1818.5 fC at ss_cold, 1432.7 fC at ff_hot in `qref_slope` on the extracted core). The two-point trim removes this. The 34.5 fF that Magic finds between metal 4 and metal 3 of Cref adds about 14 fC of this at tt (see `doc/failures.rst`).
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|---|
+| `r1_count_ratio`, N(1.0 uA)/N(0.5 uA) | 1.94 to 2.06 | 2.013 (159/79) | 2.014 (141/70) | 1.989 (179/90) | `model_agree_range1` | extracted |
+| `r1_pin_deviation` at 1.25 uA, mV | +-15 | -0.20 | 0.10 | -0.26 | `loop_pin`, `range = 1` | extracted |
+| `r1_decision_errors` at 1.25 uA | 0 max | 0 of 233 | 0 of 216 | 0 of 236 | `loop_pin`, `range = 1` | extracted |
+| `r1_buffer_phase_margin`, deg, both phases, 10 to 40 pF | 55 min | 74.6 | 72.7 | 70.9 | `buffer_ac` | extracted |
+| `r1_model_agreement` at 1.0 uA, counts | +-2 | -1 (158/159) | 0 (141/141) | 0 (179/179) | `model_agree_range1` | model and extracted |
+| `r1_inl`, %FS, 2.5 nA to 1.25 uA, worst of 10, 20, 40 pF | 0.15 max | 0.096 | 0.089 | 0.103 | `model_inl_range1` | model |
+| `r1_steer_fraction`, range-1 over range-0 steering charge | 0.225 to 0.275 | 0.247 | 0.251 | 0.246 | `steer_charge`, `range = 1` | schematic |
 
-`signoff/refcore.toml` judges the drawn core alone in the same run, and ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, 9633 um2, and the planted layout fault caught by LVS. The feed-forward capacitors `XCFF` and `XCBAL`, their switches and the dummy fold are in `cbuf_gm` (`analog/cbuf_gm.spice`), the buffer's first stage, which is not drawn. `refcore` and its layout are unchanged, and so is `doc/refcore_layout.png`.
+The charge per decision in range 1 is 403.6, 453.1 and 357.0 fC at tt, ss_cold and ff_hot, a quarter of range 0's (1613.1, 1811.7 and 1426.3 fC) within 0.1% (`model_agree_range1` and `model_agree`). In range 1 the lowest buffer margin is again in phase 1, where both ranges are alike, and phase 2 has 81.4 to 82.9 deg at tt, 79.2 to 82.7 at ss_cold and 77.5 to 77.6 at ff_hot. The level of `vdump` at the end of each restore (`vdump_mv` in `loop_pin`) is within 5 uV of its source in both ranges at every corner, so the 1.2 pC that the idle units push into `vdump` at each edge has settled long before the next draw. The supply current converting 1.25 uA at tt is 435 uA. A wake in range 1 at tt gave the same `t_valid_us` of 14.50 us and a first window 0.33 counts from the mean of the next three (`signoff sim signoff/insigma.toml wake --corner tt --samples 0 --at range=1` on the working tree of 3a16980, before the loop decks moved to KLU, outside CI).
 
-`signoff/insigma.toml` plants four faults, each a patch in `tests/faults/` that signoff applies to a copy of the project and whose first lines say that it is a deliberate test bug: a decimal slip in the V2I's Miller capacitor (`v2i_cc_decimal`, caught by `v2i_phase_margin`), the integrator's inputs swapped on its instance line (`afe_integ_inputs`, caught by `model_agreement`), `XCFF` tied to the top plate instead of the pin (`cbuf_gm_ff_top`, caught by `inl` with 0.370 to 0.412 %FS over the corners in the `.ci/run` of e3b15c8), and the count taken without the window's last decision (`ctrl_last_decision`, caught by `logic_bench`). `signoff/refcore.toml` plants a Cref unit drawn without its via3 column (`refcore_mim_via3`, caught by LVS).
+The INL at 10, 20 and 40 pF is 0.091, 0.065 and 0.048 %FS at tt, 0.089, 0.047 and 0.051 at ss_cold, and 0.095, 0.058 and 0.048 at ff_hot in range 0, and 0.096, 0.059 and 0.050 at tt, 0.089, 0.067 and 0.057 at ss_cold, and 0.103, 0.058 and 0.051 at ff_hot in range 1. The INL of the phase-averaged transfer (`inl_avg_pct`, the mean of the 8 windows at each current, printed beside the row) is at most 0.067, 0.053 and 0.070 %FS in range 0 and 0.067, 0.048 and 0.078 in range 1 at tt, ss_cold and ff_hot. Before the split of Cref's top plate the range-0 row was 0.066, 0.055 and 0.086 %FS (`.ci/run` of b743d31). What bows the transfer is mostly the pin voltage at S_pin opening, which moves Qref by 0.048 fC/mV at tt through the top plates' capacitance, and the charge at full-scale slope (0.84 fC at 20 pF in `model_agree` at tt against 0.66 before the split). The stretch row (0.05 %FS) is missed at every corner in both ranges and gates nothing. `make inl-transistors` compared the model with the transistors over 1 ms at 10 pF at tt before the split and found them within 1 count at 10 nA, 1.25, 2.5 and 5 uA (R15 of `doc/design_review.rst`); it was not run again with the split plates. The controller's leakage from the cell library (ff_100C_1v95) is 5.25 uW, about 2.7 uA from `vdig` at 1.95 V, which the analog `powerdown_current` row does not include.
+
+The counts in 256 cycles follow Qref, which moves with the MIM corner. The two-point trim in each range removes this.
+
+`signoff/refcore.toml` judges the drawn core alone in the same run, and ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, 11423 um2 (9633 um2 before the second range), and the planted layout fault caught by LVS. The drawn core keeps Cref as one 2 x 2 array on one bottom plate, with the top plate of `XCR1` routed on its own metal 4 to the `top` track and the other three joined in the gap between the rows of units. Magic finds 13.8 fF on `top` and 33.1 fF on `top3` (5.3 and 20.5 fF of it to `bot`), against 50.4 fF on the single top plate before. The feed-forward capacitors `XCFF` and `XCBAL`, their switches and the dummy fold are in `cbuf_gm` (`analog/cbuf_gm.spice`), the buffer's first stage, which is not drawn.
+
+`signoff/insigma.toml` plants five faults, each a patch in `tests/faults/` that signoff applies to a copy of the project and whose first lines say that it is a deliberate test bug: a decimal slip in the V2I's Miller capacitor (`v2i_cc_decimal`, caught by `v2i_phase_margin` with 12.0 to 15.4 deg), the integrator's inputs swapped on its instance line (`afe_integ_inputs`, caught by `model_agreement` with 142 to 180 counts), `XCFF` tied to the top plate instead of the pin (`cbuf_gm_ff_top`, caught by `inl` with 0.370 to 0.434 %FS), the count taken without the window's last decision (`ctrl_last_decision`, caught by `logic_bench` with 15 failures), and the three range-0 sink units of the steering cell tied to `ib` instead of `ib3` (`steer_range_gate`, caught by `r1_steer_fraction` at 1.00 at every corner). The figures are from the `.ci/run` of a541bdb. `signoff/refcore.toml` plants a Cref unit drawn without its via3 column (`refcore_mim_via3`, caught by LVS).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| `core_phase_margin`, deg, both phases, 10 to 40 pF | 55 min (60 designed) | 74.8 | 73.0 | 71.1 | `core_ac` |
+| `core_phase_margin`, deg, both phases, both ranges, 10 to 40 pF | 55 min (60 designed) | 74.6 | 72.7 | 70.9 | `core_ac` |
 
-The lowest margin at each corner is in phase 1. In phase 2 it is 83.9 to 87.5 deg at tt, 83.7 to 93.0 at ss_cold and 78.6 to 79.2 at ff_hot over 10 to 40 pF, and the phase-2 unity-gain frequency at 20 pF is 55.8, 70.5 and 45.5 MHz.
+The lowest margin at each corner is in phase 1. In phase 2 it is 83.7 to 87.3 deg at tt, 83.4 to 92.7 at ss_cold and 78.6 to 79.2 at ff_hot over 10 to 40 pF in range 0, and the phase-2 unity-gain frequency at 20 pF is 55.7, 70.1 and 45.5 MHz.
 
 The project's own rows come from the design review (`doc/design_review.rst`):
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | `buffer_dc_gain`, phase 1, dB | 60 min | 86.2 | 87.1 | 83.7 | `buffer_ac` |
-| `buffer_restore`, uV | 100 max | 2.9 | 8.2 | 75.7 | `buffer_op` |
-| `buffer_restore_mismatch`, uV, 10 samples | 100 max | 4.9 to 95.6 | | | `buffer_op` |
-| `qref_slope`, fC | 4 max | 0.655 | 0.625 | 0.903 | `qref_slope` |
+| `buffer_restore`, uV | 100 max | 3.4 | 7.7 | 75.5 | `buffer_op` |
+| `buffer_restore_mismatch`, uV, 10 samples | 100 max | 4.0 to 95.6 | | | `buffer_op` |
+| `qref_slope`, fC | 4 max | 0.861 | 0.849 | 1.106 | `qref_slope` |
 | `rz_charge`, fC | 2 max | 0.14 | 0.41 | 0.11 | `rz_charge` |
-| `steer_return`, fC | 0.1 max | 0.0060 | 0.0117 | 0.0032 | `steer_charge` |
+| `steer_return`, fC | 0.1 max | 0.0049 | 0.0084 | 0.0029 | `steer_charge` |
 | `comparator_resolve`, ns | 10 max | 0.66 | 1.93 | 0.45 | `cmp_delay` |
-| `steer_return_mismatch`, fC, 10 samples | 0.1 max | 0.0057 to 0.0062 | | | `steer_charge` |
+| `steer_return_mismatch`, fC, 10 samples | 0.1 max | 0.0047 to 0.0052 | | | `steer_charge` |
 | `integrator_gm`, uS | 14 to 26 | 19.76 | 20.17 | 19.68 | `integ_gm` |
-| `vrefhi_load`, nA | +-40 | 10.0 | 9.0 | 13.0 | `loop_pin` |
-| `vreflo_load`, nA | +-40 | -9.9 | -8.8 | -12.9 | `loop_pin` |
-| `decision_errors` | 0 max | 0 of 251 | 0 of 249 | 0 of 251 | `loop_pin` |
+| `vrefhi_load`, nA | +-40 | 9.7 | 8.7 | 12.7 | `loop_pin` |
+| `vreflo_load`, nA | +-40 | -9.6 | -8.7 | -12.7 | `loop_pin` |
+| `decision_errors` | 0 max | 0 of 252 | 0 of 247 | 0 of 250 | `loop_pin` |
 
-`qref_slope` meters the reference core's pin alone, because `XCFF` on the pin takes its share of the sensor ramp as pin capacitance, not as charge per decision. At the 10 pF full-scale slope (5 uA into 10 pF, the third slope point of `model/decks/qref.sp`) the charge rises by 1.45, 1.34 and 1.80 fC at tt, ss_cold and ff_hot over that of a still pin, against 6.64 fC at tt before the feed-forward. `rz_charge` is the charge that flows back into the held pin in the period after a draw, as `XCFF`'s switched plate settles on the dummy fold; it rose from 0.005 fC to at most 0.41 fC and is returned charge, not a draw. `decision_errors` counts the decisions whose sign disagrees with `vint - vrefhi` at the latching edge where that difference exceeds 1 mV. The top-level decks run at ngspice's default `reltol` (1e-3) with a 10 ns step limit. The block benches were also run outside CI at five crossings of process, supply, temperature and passives (`make crossings` at 478c316, `doc/crossings.rst`), and every row is met there, `qref_slope` with 0.63 to 1.10 fC.
+`qref_slope` meters the reference core's pin alone, because `XCFF` on the pin takes its share of the sensor ramp as pin capacitance, not as charge per decision. `rz_charge` is the charge that flows back into the held pin in the period after a draw, as `XCFF`'s switched plate settles on the dummy fold, and is returned charge, not a draw. `decision_errors` counts the decisions whose sign disagrees with `vint - vrefhi` at the latching edge where that difference exceeds 1 mV. The mismatch samples of `loop_pin` print 0 to 31 such decisions each, because the comparator's own offset on a sample is several mV; that figure is judged at the corners only. The top-level decks run at ngspice's default `reltol` (1e-3) with a 10 ns step limit and the KLU solver. The block benches were run outside CI at five crossings of process, supply, temperature and passives (`make crossings` at 478c316, before the second range, `doc/crossings.rst`), and every row was met there; they were not run again for this change.
 
-In power-down at ff_hot, `powerdown` prints 338 nA into `vdd`, 0.7 nA into `vdig`, 0.2 nA from `vdump`, 1.3 nA from `vret`, 2.6 nA from each of `vrefhi` and `vreflo` and 6.8 nA into the pin. Split by block (on a copy of the blocks held in power-down), `refcore` takes 306 nA, which is the off current of its wide output stage, `v2i` 19 nA, `cmp` 7 nA and the others under 1 nA each.
+In power-down at ff_hot, `powerdown` prints 432 nA into `vdd`, 0.9 nA into `vdig`, 0.1 nA from `vdump`, 1.3 nA from `vret`, 2.6 nA from each of `vrefhi` and `vreflo` and 6.8 nA into the pin. Split by block (on a copy of the blocks held in power-down), `refcore` takes 400 nA, the off current of its wide output stage and of the range logic and split drivers drawn with the second range (306 nA before), `v2i` 19 nA, `cmp` 7 nA and the others under 1 nA each.
 
-Supply current while converting 5 uA at tt is 437 uA, of which the dummy fold takes 5 uA. The whole `.ci/run` of b743d31 took 20.6 minutes on 8 cores on an otherwise idle machine: 955 s for the rows, 272 s for the planted faults, and the rest for the build, the measurement tests and `refcore`. Measured from each run's deck and log times in that run, the benches took these CPU minutes (one core a run):
+Supply current while converting 5 uA at tt is 437 uA, of which the dummy fold takes 5 uA.
 
-| Bench | Runs | CPU minutes | Longest run, minutes |
+The whole `.ci/run` of a541bdb took 30.6 minutes on 8 cores on an otherwise idle machine, just over the 30 minutes that CI aims at: 1507 s for the rows, 310 s for the planted faults, and the rest for the build, the measurement tests and `refcore`. Measured from each run's deck and log times in that run, the benches took these minutes (one core a run, except that the model benches run their block decks and Cpin cases side by side when cores are free):
+
+| Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| `loop_pin` | 13 | 40.4 | 3.2 |
-| `wake` (two converters, 80 us) | 3 | 26.1 | 9.1 |
-| `loop_count` (two converters, 80 us) | 3 | 23.5 | 8.1 |
-| `model_agree` | 3 | 13.1 | 4.6 |
-| `model_inl` | 3 | 8.1 | 2.8 |
-| `steer_charge` | 13 | 2.8 | 0.2 |
-| `logic_flow` | 1 | 2.5 | 2.5 |
-| `powerdown` | 1 | 1.8 | 1.8 |
-| `qref_slope` | 3 | 1.5 | 0.5 |
+| `loop_pin` (13 in range 0, 3 in range 1) | 16 | 52.6 | 3.6 |
+| `model_agree_range1` (two converters, 80 us) | 3 | 26.5 | 9.2 |
+| `loop_count` (two converters, 80 us) | 3 | 25.7 | 9.0 |
+| `wake` (two converters, 80 us) | 3 | 24.5 | 8.9 |
+| `model_agree` | 3 | 13.3 | 4.6 |
+| `model_inl` | 3 | 8.7 | 2.9 |
+| `model_inl_range1` | 3 | 7.8 | 3.0 |
+| `steer_charge` (13 in range 0, 3 in range 1) | 16 | 5.5 | 0.6 |
+| `logic_flow` | 1 | 2.4 | 2.4 |
+| `qref_slope` | 3 | 1.8 | 0.6 |
+| `powerdown` | 1 | 1.6 | 1.6 |
 | `cmp_delay` | 3 | 1.2 | 0.4 |
-| `buffer_op` | 13 | 0.7 | 0.1 |
-| `rz_charge` | 3 | 0.6 | 0.2 |
-| every other bench | | under 0.5 | |
+| every other bench | | under 1 | |
 
-That is 123 CPU minutes for the rows. The `.ci/run` of e3b15c8, with the fourth planted fault, took 22.8 minutes: 1040 s for the rows and 314 s for the faults, of which the new fault's `model_inl` at three corners took 313 s beside the others. The same benches took 173 CPU minutes and the whole run 28.4 minutes in the `.ci/run` of 6d6bfe2. The top-level decks are unchanged since then and the circuit gained 9 devices, so the change did not make the runs shorter; the cause of the difference between the two runs was not looked into. `signoff run` skips `noise` and `model_review`, which no row uses.
+That is 174 minutes for the rows, against 123 in the `.ci/run` of b743d31 before the second range. The range-1 rows add about 46 of them, and every top-level run became slower with the split plates of the redrawn core (see `doc/failures.rst`). The loop decks solve with KLU, the range-1 count ratio shares the transistor run of `model_agree_range1`, and the benches are listed longest first, because signoff starts them in that order. The runs of the two rows with `at = {range = 1}` (`loop_pin` and `steer_charge`) start after all others and leave a tail of about 4 minutes with 3 cores busy. The earlier `.ci/run`s of 3a16980 (before these changes) and 739dd29 took 39.8 and 34.5 minutes.
+
+`signoff run` skips `noise` and `model_review`, which no row uses.
 
 ## Chip model
 
@@ -150,27 +173,27 @@ That is 123 CPU minutes for the rows. The `.ci/run` of e3b15c8, with the fourth 
 
 Q = Q0 + k1·s + k2·s² + kv·(v_open - vreflo) + kd·(vdump - 0.35 V) + kr·(R_dump - 100 Ohm) + kp
 
-where s is the pin slope and v_open the pin voltage when S_pin opens, and kp applies after a draw in the period before. The integrator is an odd cubic Gm with its offset into Cint, with Cc and R to `vret` as a first-order return. Its output stops at the rails. The controller's RTL (`rtl/insigma_ctrl.sv`) runs the model unchanged (`model/insigma_run.sv`).
+where s is the pin slope and v_open the pin voltage when S_pin opens, and kp applies after a draw in the period before. The model holds one set of these charges and of the steering charge for each range and uses the set that the controller's `range_sel` selects. The integrator is an odd cubic Gm with its offset into Cint, with Cc and R to `vret` as a first-order return. Its output stops at the rails. The controller's RTL (`rtl/insigma_ctrl.sv`) runs the model unchanged (`model/insigma_run.sv`).
 
-The parameters come from block decks in `model/decks/` that `model/extract.py` runs at the corner that signoff sets, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the V2I biasing each block:
+The parameters come from block decks in `model/decks/` that `model/extract.py` runs at the corner and range that signoff sets, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in the range that `--range` or `$SIGNOFF_RANGE` gives (range 0 when neither does), with the V2I biasing each block. The four decks run side by side when the machine has cores to spare, and one after the other on a busy machine, where side-by-side runs slowed every other run down more than they gained.
 
 | Deck | Blocks | Parameters |
 |---|---|---|
-| `qref.sp` | `cbuf_gm`, extracted `refcore`, `v2i` | Q0, k1, k2 from pin slopes of 0, 5 uA into 20 pF and 5 uA into 10 pF, kv from the pin at 0.27 and 0.43 V, kd, kr, kp, all metered at the reference core's pin, and the macro's own pin capacitance `cpin_macro` metered at `cbuf_gm`'s pin |
+| `qref.sp` | `cbuf_gm`, extracted `refcore`, `v2i` | Q0, k1, k2 from pin slopes of 0 and of full scale (5 uA, or 1.25 uA in range 1) into 20 pF and into 10 pF, kv from the pin 80 mV (40 mV in range 1) either side of 0.35 V, kd, kr, kp, all metered at the reference core's pin, and the macro's own pin capacitance `cpin_macro` metered at `cbuf_gm`'s pin |
 | `integ.sp` | `integ`, `v2i` | offset, Gm fitted over +-0.3 V, Cint at 1 MHz |
 | `steer.sp` | `steer`, `v2i` | R and Cc at 100 kHz, charge per decision from the current out of `vret` |
 | `cmp.sp` | `cmp`, `v2i` | delay from `ph` to `take` at 10 mV |
 
-Two command benches use them. `model_agree` runs the transistor loop at 4.0 uA for 256 cycles (`model/decks/loop_4u.sp`) and the model on the same window, and prints `dn`, the model's count less the transistors'. `model_inl` runs 30 currents log-spaced from 10 nA to 5 uA, each at 8 seeded window phases (a pin shift at the end of the wake hold), trims the line through the means of 16 windows at 10 nA and at 5 uA, and prints the worst error in % of the full-scale count for Cpin of 10, 20 and 40 pF (`inl_pct`, the row). Beside it, `inl_avg_pct` is the INL of the phase-averaged transfer, the mean of the 8 windows at each current, which shows the bow without most of the quantization. Each bench simulates its own parameters, and both exit non-zero when a simulation fails. The model's pin is the off-chip capacitance, the 150 fF wire estimate and the macro's own pin capacitance (`cpin_macro`, mostly `XCFF`), which `qref.sp` meters apart from the draw.
+Two command benches use them, each in both ranges: `model_agree_range1` and `model_inl_range1` run the same scripts with `--range 1`. `model_agree` runs the transistor loop at 4.0 uA for 256 cycles (`model/decks/loop_4u.sp`) and the model on the same window, and prints `dn`, the model's count less the transistors'. In range 1 it runs `benches/loop_count.sp` instead, 1.0 and 0.5 uA side by side, compares the model at 1.0 uA, and also prints the transistors' `ratio`, which the row `r1_count_ratio` takes, so range 1 needs no `loop_count` run of its own. `model_inl` runs 30 currents log-spaced from 10 nA to 5 uA (2.5 nA to 1.25 uA in range 1), each at 8 seeded window phases (a pin shift at the end of the wake hold), trims the line through the means of 16 windows at both ends, and prints the worst error in % of the full-scale count for Cpin of 10, 20 and 40 pF (`inl_pct`, the row). Beside it, `inl_avg_pct` is the INL of the phase-averaged transfer, the mean of the 8 windows at each current, which shows the bow without most of the quantization. Each bench simulates its own parameters, and both exit non-zero when a simulation fails. The model's pin is the off-chip capacitance, the 150 fF wire estimate and the macro's own pin capacitance (`cpin_macro`, mostly `XCFF`), which `qref.sp` meters apart from the draw.
 
-`make inl-transistors` compares the model with the transistors where `model_agreement` is too coarse. It runs the transistor loop with the extracted core at 10 pF over one 1 ms window (4000 cycles) at 10 nA, 1.25 uA, 2.5 uA and 5 uA, one ngspice run a core, and the model at the same currents, pin and window start, and prints each count difference (`sweeps/inl_transistors.toml`, `model/inl_transistors.py`, `model/decks/loop_long.sp`). A difference over 2 counts (0.06 %FS) is a model miss. The runs take about an hour of CPU each, so the target stays out of CI (results in R15 of `doc/design_review.rst`).
+`make inl-transistors` compares the model with the transistors where `model_agreement` is too coarse (`INL_RANGE=1` for range 1, at a quarter of each current). It runs the transistor loop with the extracted core at 10 pF over one 1 ms window (4000 cycles) at 10 nA, 1.25 uA, 2.5 uA and 5 uA, one ngspice run a core, and the model at the same currents, pin and window start, and prints each count difference (`sweeps/inl_transistors.toml`, `model/inl_transistors.py`, `model/decks/loop_long.sp`). A difference over 2 counts (0.06 %FS) is a model miss. The runs take about an hour of CPU each, so the target stays out of CI (results in R15 of `doc/design_review.rst`).
 
 ## Controller verification
 
 | Bench | What it does | Figure |
 |---|---|---|
-| `logic_bench` | Icarus testbench of the controller around the model: windows of 1 to 65535 cycles, each count against the model's own record of draws, `window` lowered (200 to 50) and raised (50 to 120) in the middle of a window, `window` = 0, saturation at 65535, `en` falling in the hold, the settle phase and a window, one-cycle `done`, `ready`, and the first window 14.5 us after the first edge that sees `en` | `failures` |
-| `logic_reset` | Icarus test that applies reset and every power-down and wake sequence and counts output bits that are x or z on every clock edge after reset | `x_outputs` |
+| `logic_bench` | Icarus testbench of the controller around the model: windows of 1 to 65535 cycles, each count against the model's own record of draws, `window` lowered (200 to 50) and raised (50 to 120) in the middle of a window, `window` = 0, saturation at 65535, `en` falling in the hold, the settle phase and a window, one-cycle `done`, `ready`, the first window 14.5 us after the first edge that sees `en`, `range_sel` against its expected value on every edge, `range` taken with `bias_en` at wake, a change of `range` in a window that leaves the conversion as it was until the next wake, range-1 counts at four times the range-0 count, and reset clearing `range_sel` | `failures` |
+| `logic_reset` | Icarus test that applies reset and every power-down and wake sequence, with `range` changed in a window and during reset, and counts output bits (`range_sel` among them) that are x or z on every clock edge after reset | `x_outputs` |
 | `logic_flow` | the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast, a 5% derate and a hold margin (`flow/`), and the controller's leakage from the ff_100C_1v95 library | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `controller_leakage_nw` |
 
 The leakage is taken from the fast library at 100 C, the nearest at or above 85 C. It flows from `vdig`, which `powerdown_current` does not count.
@@ -203,7 +226,7 @@ signoff sim signoff/insigma.toml model_inl --corner tt --samples 0
 
 The measurement tests cover the model's parameter fits (`model/extract.py`), the trim and INL (`model/inl.py`, `model/model_inl.py`), the parsing of model runs (`model/loop.py`), the worst-case picks and the decision check that the decks hand to `benches/pick.py`, and the count decode and differences of `model/inl_transistors.py`. Their inputs are in `tests/cases/`. The charge integrals, averages and sums that the decks compute with ngspice's own `meas` have no tests of their own.
 
-The design-review runs are `make review-r0`, `review-r2`, `review-r3`, `review-r5`, `review-r6` and `review-r8`; `review-r0` and `review-r5` run the model bench `model_review`, which prints the pin average and swing at full scale and the first window's difference from the next three over 10, 20 and 40 pF and 0.5 to 5 uA. `make crossings` runs `signoff sim sweeps/crossings.toml BENCH --corner CROSSING --samples 0` for each block bench at five crossings of process, supply, temperature and passives outside CI, keeps signoff's own table of each run and collects them in `doc/crossings_table.rst` (see `doc/crossings.rst`). `make plots` draws the datasheet's plots from the bench output of a sign-off run (`build/signoff/insigma/spec` by default), and `make layout-png` redraws `doc/refcore_layout.png` from the GDS. `make flow` runs the controller through the OpenROAD flow alone.
+The design-review runs are `make review-r0`, `review-r2`, `review-r3`, `review-r5`, `review-r6` and `review-r8`; `review-r0` and `review-r5` run the model bench `model_review`, which prints the pin average and swing at full scale and the first window's difference from the next three over 10, 20 and 40 pF and 0.5 to 5 uA. `make crossings` runs `signoff sim sweeps/crossings.toml BENCH --corner CROSSING --samples 0` for each block bench at five crossings of process, supply, temperature and passives outside CI, keeps signoff's own table of each run and collects them in `doc/crossings_table.rst` (see `doc/crossings.rst`). `make plots` draws the datasheet's plots from the bench output of a sign-off run (`build/signoff/insigma/spec` by default), and `make layout-png` redraws `doc/refcore_layout.png` from the GDS. `make flow` runs the controller through the OpenROAD flow alone. `make gain-drift` runs the charge-per-decision deck of the model (`model/decks/qref.sp`) at tt and 1.8 V at -40, 25 and 85 C in both ranges (`sweeps/gain_drift.toml`, `model/gain_drift.py`) and prints how far a gain trimmed at 25 C drifts.
 
 ## Layout of the repository
 
@@ -216,7 +239,7 @@ The design-review runs are `make review-r0`, `review-r2`, `review-r3`, `review-r
 | `model/` | the real-number front-end model, its run harness, the parameter decks and scripts, `model_agree` and `model_inl` |
 | `flow/` | the controller's OpenROAD flow configuration, constraints and script |
 | `signoff/` | sign-off configurations (`insigma.toml`, `refcore.toml`), the copies of the locked limits, `pending` |
-| `sweeps/` | configurations of the runs outside CI: the corner crossings and the transistor loop over 1 ms |
+| `sweeps/` | configurations of the runs outside CI: the corner crossings, the transistor loop over 1 ms and the gain drift over temperature |
 | `tests/` | tests of the measurement code, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet and its plots (`plots.py`), design review, design failures, corner crossings, the picture of the drawn core |
 
