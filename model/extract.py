@@ -341,14 +341,19 @@ BOUNDS = {
 BOUNDS_RANGE1 = {**BOUNDS, "qref0": (0.25e-12, 0.625e-12), "qsteer": (0.025e-12, 0.25e-12)}
 
 
+def check_bound(key, value, range_sel):
+    """Refuse one parameter outside what the loop can be in its range."""
+    if range_sel not in (0, 1):
+        raise ExtractionError(f"range {range_sel!r} is neither 0 nor 1")
+    low, high = (BOUNDS_RANGE1 if range_sel == 1 else BOUNDS)[key]
+    if not low <= value <= high:
+        raise ExtractionError(f"{key} = {value:.4g} lies outside {low:.3g} to {high:.3g}")
+
+
 def check(params):
     """Refuse parameters outside what the loop can be."""
-    if params["range_sel"] not in (0, 1):
-        raise ExtractionError(f"range {params['range_sel']!r} is neither 0 nor 1")
-    bounds = BOUNDS_RANGE1 if params["range_sel"] == 1 else BOUNDS
-    for key, (low, high) in bounds.items():
-        if not low <= params[key] <= high:
-            raise ExtractionError(f"{key} = {params[key]:.4g} lies outside {low:.3g} to {high:.3g}")
+    for key in BOUNDS:
+        check_bound(key, params[key], params["range_sel"])
 
 
 def write_parameters(params, path):

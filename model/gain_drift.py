@@ -15,10 +15,7 @@ def qref0_at(workdir, header, netlist, range_sel):
     """Qref of one range from the model's qref deck, which holds the references with ideal sources."""
     log = extract.run_deck("qref", pathlib.Path(workdir) / f"range{range_sel}", header, netlist, range_sel)
     qref0 = extract.qref_from_log(log)["qref0"]
-    bounds = extract.BOUNDS_RANGE1 if range_sel == 1 else extract.BOUNDS
-    low, high = bounds["qref0"]
-    if not low <= qref0 <= high:
-        raise extract.ExtractionError(f"range {range_sel}: qref0 = {qref0:.4g} lies outside {low:.3g} to {high:.3g}")
+    extract.check_bound("qref0", qref0, range_sel)
     return qref0
 
 

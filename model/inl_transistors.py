@@ -70,7 +70,7 @@ def label(current):
 def write_deck(workdir, current, window, header, netlist, range_sel):
     """Write the run folder of one current: its deck and the ngspice start-up file."""
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(extract.SPICEINIT.format(root=extract.ROOT))
+    extract.write_spiceinit(workdir)
     title, body = extract.compose(DECK, header, netlist, range_sel).split("\n", 1)
     params = f".param rsens={extract.rsens_for(current):.6e} cpin={CPIN:.6e} window={window}"
     deck = workdir / "loop_long.sp"
