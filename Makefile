@@ -155,7 +155,7 @@ flow:
 
 # check the measurement scripts against known answers
 .PHONY: test-measurement
-test-measurement:
+test-measurement: rtl
 	python3 -m unittest discover -s tests -v
 
 # draw the datasheet plots from a sign-off run's bench output (make plots PLOT_RUNS="DIR ...")

@@ -28,6 +28,11 @@ set num_threads=1
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 
+# controller images of benches/chip.spice, and what ngspice prints when d_cosim cannot load one
+CONTROLLERS = ["insigma_ctrl.vvp", "insigma_ctrl_pair.vvp"]
+CONTROLLER_PATH = re.compile(r'sim_args=\["\$ROOT/build/rtl/([A-Za-z0-9_]+\.vvp)"\]')
+CONTROLLER_FAILED = ["unable to open input file", "mismatched xspice/co-simulator"]
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FIELD = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+)")
 
@@ -108,7 +113,9 @@ def compose(deck_path, header, netlist, range_sel):
             break
     else:
         body.append(f".param range={range_sel}")
-    text = "\n".join(body).replace("$ROOT", str(ROOT))
+    # ngspice lowercases a d_cosim path, so the controller image is named inside the run folder,
+    # where prepare_folder puts it
+    text = CONTROLLER_PATH.sub(r'sim_args=["\1"]', "\n".join(body)).replace("$ROOT", str(ROOT))
     return f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n{text}\n"
 
 
@@ -118,22 +125,43 @@ def spare_cores():
     return os.getloadavg()[0] < (os.cpu_count() or 1) - 2
 
 
-def write_spiceinit(workdir):
-    """Write the run folder's .spiceinit through a rename, so that a run starting beside it never reads half a file."""
-    path = pathlib.Path(workdir) / ".spiceinit"
-    text = SPICEINIT.format(root=ROOT)
-    if path.exists() and path.read_text() == text:
+def write_once(path, data):
+    """Write a file of the run folder through a rename, so that a run starting beside it never reads half a file."""
+    if path.exists() and path.read_bytes() == data:
         return
-    partial = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
-    partial.write_text(text)
+    partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_bytes(data)
     os.replace(partial, path)
+
+
+def prepare_folder(workdir):
+    """Give a run folder its .spiceinit and a copy of each controller image that composed decks name."""
+    workdir = pathlib.Path(workdir)
+    write_once(workdir / ".spiceinit", SPICEINIT.format(root=ROOT).encode())
+    for name in CONTROLLERS:
+        image = ROOT / "build" / "rtl" / name
+        if not image.is_file():
+            raise ExtractionError(f"no controller image {image}: run make rtl")
+        write_once(workdir / name, image.read_bytes())
+
+
+def check_log(name, log):
+    """Fail on any simulator error, and on a controller that did not load, which would leave the loop
+    without its logic and give a count of 0."""
+    for line in log.splitlines():
+        lowered = line.lower().strip()
+        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "measure failed" in lowered \
+                or "timestep too small" in lowered:
+            raise ExtractionError(f"{name}: {line.strip()}")
+        if any(sign in lowered for sign in CONTROLLER_FAILED):
+            raise ExtractionError(f"{name}: the controller did not load: {line.strip()}")
 
 
 def run_deck(name, workdir, header, netlist, range_sel, deck_path=None):
     """Run one deck in workdir and return its log; fail on any simulator error."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(workdir)
+    prepare_folder(workdir)
     deck = workdir / f"{name}.sp"
     deck.write_text(compose(deck_path or DECKS / f"{name}.sp", header, netlist, range_sel))
     print(f"extract: running {name} in range {range_sel}", flush=True)
@@ -143,11 +171,7 @@ def run_deck(name, workdir, header, netlist, range_sel, deck_path=None):
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise ExtractionError(f"{name}: ngspice exited with {result.returncode}")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "measure failed" in lowered \
-                or "timestep too small" in lowered:
-            raise ExtractionError(f"{name}: {line.strip()}")
+    check_log(name, log)
     return log
 
 
@@ -303,7 +327,7 @@ def extract(workdir, header, netlist, range_sel):
 
     # run the four block decks, side by side when there are cores to spare
     names = ["qref", "integ", "steer", "cmp"]
-    write_spiceinit(workdir)
+    prepare_folder(workdir)
     with ThreadPoolExecutor(max_workers=len(names) if spare_cores() else 1) as pool:
         runs = [pool.submit(run_deck, name, workdir, header, netlist, range_sel) for name in names]
         logs = dict(zip(names, [run.result() for run in runs]))

@@ -70,7 +70,7 @@ def label(current):
 def write_deck(workdir, current, window, header, netlist, range_sel):
     """Write the run folder of one current: its deck and the ngspice start-up file."""
     workdir.mkdir(parents=True, exist_ok=True)
-    extract.write_spiceinit(workdir)
+    extract.prepare_folder(workdir)
     title, body = extract.compose(DECK, header, netlist, range_sel).split("\n", 1)
     params = f".param rsens={extract.rsens_for(current):.6e} cpin={CPIN:.6e} window={window}"
     deck = workdir / "loop_long.sp"
@@ -79,10 +79,12 @@ def write_deck(workdir, current, window, header, netlist, range_sel):
 
 
 def check_log(name, log):
+    try:
+        extract.check_log(name, log)
+    except extract.ExtractionError as error:
+        raise LoopError(str(error)) from None
     for line in log.splitlines():
-        lowered = line.lower().strip()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "failed!" in lowered \
-                or "measure failed" in lowered or "timestep too small" in lowered:
+        if "failed!" in line.lower():
             raise LoopError(f"{name}: {line.strip()}")
 
 

@@ -25,7 +25,7 @@ def main(arguments=()):
 
         # run the transistor loop beside the block runs when the machine has a core to spare
         if extract.spare_cores():
-            extract.write_spiceinit(workdir)
+            extract.prepare_folder(workdir)
             with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
                 loop_run = pool.submit(extract.run_deck, name, workdir, header, netlist, range_sel, deck_path)
                 params = extract.extract(workdir, header, netlist, range_sel)

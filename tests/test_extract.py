@@ -349,6 +349,66 @@ class ComposeTest(unittest.TestCase):
                 self.assertEqual(text.count(".param range="), 1)
 
 
+class ControllerTest(unittest.TestCase):
+    """ngspice lowercases a d_cosim path, so a composed deck names its controller inside the run folder."""
+
+    def run_controller_deck(self, folder):
+        workdir = pathlib.Path(folder) / "CapitalRun"
+        workdir.mkdir()
+        (workdir / "header.spice").write_text("* no corner\n")
+        (workdir / "cells.spice").write_text("* no cells\n")
+        return extract.run_deck("controller", workdir, str(workdir / "header.spice"), str(workdir / "cells.spice"),
+                                0, CASES / "controller_deck.sp")
+
+    def test_composed_decks_name_the_image_in_the_run_folder(self):
+        print("  composed loop decks name each controller image by its file name alone")
+        for deck in (extract.DECKS / "loop_4u.sp", extract.DECKS / "loop_long.sp", ROOT / "benches" / "loop_count.sp"):
+            with self.subTest(deck=deck.name):
+                text = extract.compose(deck, "h", "n", 0)
+                self.assertNotIn("build/rtl", text)
+                self.assertRegex(text, r'sim_args=\["insigma_ctrl(_pair)?\.vvp"\]')
+
+    def test_prepared_folder_holds_the_images(self):
+        print("  a prepared run folder holds a copy of each controller image")
+        with tempfile.TemporaryDirectory() as folder:
+            extract.prepare_folder(folder)
+            for name in extract.CONTROLLERS:
+                self.assertEqual((pathlib.Path(folder) / name).read_bytes(),
+                                 (ROOT / "build" / "rtl" / name).read_bytes())
+            self.assertIn("num_threads=1", (pathlib.Path(folder) / ".spiceinit").read_text())
+
+    def test_missing_image_fails(self):
+        print("  a controller image that was not built fails the preparation")
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(extract, "CONTROLLERS", ["nokit_ctrl.vvp"]):
+            with self.assertRaisesRegex(extract.ExtractionError, "no controller image"):
+                extract.prepare_folder(folder)
+
+    def test_controller_runs_under_capitals(self):
+        print("  the controller turns the bias on in a run folder whose path holds capitals")
+        with tempfile.TemporaryDirectory(prefix="Insigma") as folder:
+            values = extract.figures(self.run_controller_deck(folder))
+        self.assertAlmostEqual(values["bias_en_v"], 1.8, places=3)
+
+    def test_controller_not_loaded_fails(self):
+        print("  a run whose controller did not load fails and says so")
+        def spiceinit_only(workdir):
+            extract.write_once(pathlib.Path(workdir) / ".spiceinit", extract.SPICEINIT.format(root=ROOT).encode())
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(extract, "prepare_folder", spiceinit_only):
+            with self.assertRaisesRegex(extract.ExtractionError, "the controller did not load"):
+                self.run_controller_deck(folder)
+
+    def test_log_checks(self):
+        print("  the log check names a controller that did not load, and passes a clean log")
+        extract.check_log("clean", "Circuit: loop\nn_transistor = 120\n")
+        for line in ("/tmp/insigma/build/rtl/insigma_ctrl.vvp: Unable to open input file.",
+                     "Instance: actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 21/0."):
+            with self.subTest(line=line):
+                with self.assertRaisesRegex(extract.ExtractionError, "controller did not load"):
+                    extract.check_log("loop", f"Circuit: loop\n{line}\nn_transistor = 0\n")
+        with self.assertRaisesRegex(extract.ExtractionError, "aborted"):
+            extract.check_log("loop", "  simulation(s) aborted\n")
+
+
 class WriteParametersTest(unittest.TestCase):
     def write(self, params):
         with tempfile.TemporaryDirectory() as folder:
