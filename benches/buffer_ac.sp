@@ -1,4 +1,4 @@
-* Charge buffer loop gain in both phases
+* Charge buffer loop gain in both phases, by double injection at o1
 * The first stage is not drawn, so its schematic is included for the drawn core's own sign-off.
 .include analog/cbuf_gm.spice
 .include benches/refs.spice
@@ -32,14 +32,13 @@ Rrange range_s range_sel 200
 Cpin pin 0 {cpin}
 Rpin pin lo_s 1G
 
-* Break the loop at both first-stage inputs
-Xgm vdd 0 vrefhi vreflo pin top_in bot_in sel o1 ib_cbuf vdd cbuf_gm
-Xcore vdd 0 o1 top bot pin vdump ph take loop_rst sel ib_ref vdd range_sel refcore
-Lbot bot bot_in 1T
-Cbot bot_in inj 1T
-Vinj inj 0 dc 0 ac 1
-Ltop top top_in 1T
-Ctop top_in 0 1T
+* Break the loop at o1, between the first stage and refcore's driver, which every path of the buffer
+* crosses: pairs A and B and the ramp feed-forward through XCFF all reach the driver through o1.
+Xgm vdd 0 vrefhi vreflo pin top bot sel dia ib_cbuf vdd cbuf_gm
+Xcore vdd 0 dib top bot pin vdump ph take loop_rst sel ib_ref vdd range_sel refcore
+.param div=0 dii=0
+Vdi dib dia dc 0 ac {div}
+Idi 0 dib dc 0 ac {dii}
 
 .control
 set num_threads=1
@@ -65,17 +64,9 @@ foreach range 0 1
     foreach c 10p 20p 40p
       alterparam tk = $phase
       alterparam cpin = $c
-      reset
       echo "running range $range, phase $label with $c on the pin"
-      ac dec 40 1 2G
-      let lg = -(v(bot) - v(top))
-      let lgdb = db(lg)
-      let lgph = 180/pi*cph(lg)
-      wrdata {$prefix}buffer_loop_ph{$phase}_{$c}.txt lgdb lgph
-      meas ac ugf when lgdb=0 fall=1
-      meas ac phu find lgph when lgdb=0 fall=1
-      meas ac gdc find lgdb at=10
-      let pm = 180 + phu
+.include benches/double_injection.inc
+      wrdata {$prefix}buffer_loop_ph{$phase}_{$c}.txt t_db t_deg
       echo "range $range, phase $label, $c: pm $&pm deg, ugf $&ugf Hz, dc $&gdc dB"
       echo "{$prefix}pm{$label}_{$c}_deg = $&pm"
       if $range = 0
