@@ -1,8 +1,11 @@
 # Model parameters from block simulations
+import fcntl
+import hashlib
 import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -320,6 +323,57 @@ def fit_gm(rows, span=0.3):
     return {"gm1": gm1, "gm3": gm3, "integ_offset": crossing - VREFLO}
 
 
+# files that a block deck writes beside its log
+DECK_OUTPUTS = {"integ": ["gm_sweep.txt"]}
+SHARED_RUNS = ROOT / "build" / "block_runs"
+
+
+def simulation_text(path):
+    """A file's lines less its comments, which name the bench and the run but change no result."""
+    return "\n".join(line for line in pathlib.Path(path).read_text().splitlines()
+                     if line.strip() and not line.lstrip().startswith("*"))
+
+
+def run_key(name, header, netlist, range_sel, deck_path=None):
+    """Digest of everything that sets a block deck's result: the corner, the cells, the deck and .spiceinit."""
+    deck = compose(deck_path or DECKS / f"{name}.sp", "header", "netlist", range_sel)
+    included = [simulation_text(ROOT / line.split()[1].strip('"')) for line in deck.splitlines()[3:]
+                if line.lower().startswith(".include")]
+    digest = hashlib.sha256()
+    for part in [name, simulation_text(header), simulation_text(netlist), deck, SPICEINIT.format(root=ROOT)] + included:
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def shared_run(name, workdir, header, netlist, range_sel):
+    """Run one block deck, or take its log and outputs from an earlier run of exactly the same deck,
+    corner and cells. model_agree and model_inl extract the same blocks at each corner, so the second
+    bench waits for the first's run rather than repeating it."""
+    workdir = pathlib.Path(workdir)
+    key = run_key(name, header, netlist, range_sel)
+    entry = SHARED_RUNS / key
+    SHARED_RUNS.mkdir(parents=True, exist_ok=True)
+    with open(SHARED_RUNS / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        outputs = [f"{name}.log"] + DECK_OUTPUTS.get(name, [])
+        if all((entry / output).is_file() for output in outputs):
+            print(f"extract: {name} in range {range_sel} from the same deck's run in {entry}", flush=True)
+            for output in outputs:
+                shutil.copyfile(entry / output, workdir / output)
+            log = (workdir / f"{name}.log").read_text()
+            check_log(name, log)
+            return log
+        log = run_deck(name, workdir, header, netlist, range_sel)
+        partial = SHARED_RUNS / f"{key}.{os.getpid()}.{threading.get_ident()}"
+        partial.mkdir()
+        for output in outputs:
+            shutil.copyfile(workdir / output, partial / output)
+        shutil.rmtree(entry, ignore_errors=True)
+        os.replace(partial, entry)
+        return log
+
+
 def extract(workdir, header, netlist, range_sel):
     """Simulate the blocks at the corner and return the model's parameters for one range."""
     workdir = pathlib.Path(workdir)
@@ -329,7 +383,7 @@ def extract(workdir, header, netlist, range_sel):
     names = ["qref", "integ", "steer", "cmp"]
     prepare_folder(workdir)
     with ThreadPoolExecutor(max_workers=len(names) if spare_cores() else 1) as pool:
-        runs = [pool.submit(run_deck, name, workdir, header, netlist, range_sel) for name in names]
+        runs = [pool.submit(shared_run, name, workdir, header, netlist, range_sel) for name in names]
         logs = dict(zip(names, [run.result() for run in runs]))
 
     params.update(qref_from_log(logs["qref"]))

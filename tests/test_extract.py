@@ -409,6 +409,83 @@ class ControllerTest(unittest.TestCase):
             extract.check_log("loop", "  simulation(s) aborted\n")
 
 
+class SharedRunTest(unittest.TestCase):
+    """Block decks of the same corner, cells and range run once for all model benches."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        base = pathlib.Path(self.folder.name)
+        self.header = base / "header.spice"
+        self.header.write_text("* tt range=0\n.temp 25\n.param vdd=1.8\n")
+        self.netlist = base / "cells.spice"
+        self.netlist.write_text("* The cells of bench model_agree\n.subckt cmp a b\nR1 a b 1k\n.ends\n")
+        patcher = mock.patch.object(extract, "SHARED_RUNS", base / "shared")
+        patcher.start()
+        self.addCleanup(patcher.stop)
+        self.calls = 0
+
+    def fake_run(self, name, workdir, header, netlist, range_sel, deck_path=None):
+        self.calls += 1
+        log = f"Circuit: {name}\ncint_pf = 7.5\n"
+        (pathlib.Path(workdir) / f"{name}.log").write_text(log)
+        if name == "integ":
+            (pathlib.Path(workdir) / "gm_sweep.txt").write_text("0.35 0\n")
+        return log
+
+    def run_in(self, folder, name="integ"):
+        workdir = pathlib.Path(self.folder.name) / folder
+        workdir.mkdir(exist_ok=True)
+        with mock.patch.object(extract, "run_deck", self.fake_run):
+            return extract.shared_run(name, workdir, self.header, self.netlist, 0), workdir
+
+    def test_second_run_is_shared(self):
+        print("  a second bench takes the block deck's log and sweep from the first")
+        first, _ = self.run_in("model_agree")
+        second, workdir = self.run_in("model_inl")
+        self.assertEqual(self.calls, 1)
+        self.assertEqual(first, second)
+        self.assertEqual((workdir / "gm_sweep.txt").read_text(), "0.35 0\n")
+        self.assertEqual((workdir / "integ.log").read_text(), first)
+
+    def test_comments_share_a_run(self):
+        print("  the bench's name in the netlist's comment leaves the run shared")
+        self.run_in("model_agree")
+        self.netlist.write_text(self.netlist.read_text().replace("model_agree", "model_inl"))
+        self.run_in("model_inl")
+        self.assertEqual(self.calls, 1)
+
+    def test_changed_cells_run_again(self):
+        print("  a changed device, corner or range runs the deck again")
+        key = extract.run_key("integ", self.header, self.netlist, 0)
+        self.assertNotEqual(key, extract.run_key("integ", self.header, self.netlist, 1))
+        self.netlist.write_text(self.netlist.read_text().replace("1k", "2k"))
+        self.assertNotEqual(key, extract.run_key("integ", self.header, self.netlist, 0))
+        self.header.write_text(self.header.read_text().replace("25", "85"))
+        self.run_in("model_agree")
+        self.run_in("model_inl")
+        self.assertEqual(self.calls, 1)
+        self.netlist.write_text(self.netlist.read_text().replace("2k", "3k"))
+        self.run_in("model_review")
+        self.assertEqual(self.calls, 2)
+
+    def test_incomplete_entry_runs_again(self):
+        print("  a shared entry without its sweep runs the deck again")
+        self.run_in("model_agree")
+        key = extract.run_key("integ", self.header, self.netlist, 0)
+        (extract.SHARED_RUNS / key / "gm_sweep.txt").unlink()
+        self.run_in("model_inl")
+        self.assertEqual(self.calls, 2)
+
+    def test_failed_shared_log_fails(self):
+        print("  a shared log with a simulator error fails as a fresh one would")
+        self.run_in("model_agree", "cmp")
+        key = extract.run_key("cmp", self.header, self.netlist, 0)
+        (extract.SHARED_RUNS / key / "cmp.log").write_text("Error: no such vector\n")
+        with self.assertRaisesRegex(extract.ExtractionError, "no such vector"):
+            self.run_in("model_inl", "cmp")
+
+
 class WriteParametersTest(unittest.TestCase):
     def write(self, params):
         with tempfile.TemporaryDirectory() as folder:
