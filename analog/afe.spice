@@ -2,8 +2,8 @@
 .include analog/cbuf.spice
 .subckt afe vdd vss pin vrefhi vreflo vdump vret ph loop_rst bias_en range_sel dec
 
-* bias
-xbias vdd vss vreflo bias_en ib_cbuf ib_ref ib_integ ib_cmp ib_steer v2i
+* bias, its loop closed from x to sense
+xbias vdd vss vreflo bias_en ib_cbuf ib_ref ib_integ ib_cmp ib_steer v2i_sense v2i_sense v2i
 
 * reference charge buffer and Cref
 xcbuf vdd vss vrefhi vreflo pin vdump ph take loop_rst ib_cbuf ib_ref bias_en range_sel cbuf

@@ -1,5 +1,5 @@
 * V2I bias reference
-.subckt v2i vdd vss vreflo bias_en ib_cbuf ib_ref ib_integ ib_cmp ib_steer
+.subckt v2i vdd vss vreflo bias_en ib_cbuf ib_ref ib_integ ib_cmp ib_steer x sense
 
 * invert the enable
 XMenp bias_en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
@@ -29,9 +29,9 @@ XMoc4 ib_cmp pcas a4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=2
 XMo5 a5 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the input device
 XMoc5 ib_steer pcas a5 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the input cascode
 
-* sense x through Rsense
-* The stability testbench opens Rsense for AC only and drives the sense node, which breaks the loop at a gate.
-XRsense x sense vss sky130_fd_pr__res_high_po w=0.35 l=4 $ a few kOhm, carries no DC current
+* compare sense with vreflo
+* x and sense are ports so that the stability bench can break the loop outside the cell, where the extracted
+* netlist keeps their names. The parent ties them together.
 XMtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA from the loop current
 XMinm na sense tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt pair at 0.35 V input, 4 mV sigma
 XMinp nb vreflo tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMinm

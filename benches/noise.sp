@@ -7,7 +7,7 @@ Vlo lo_s 0 0.35
 Rlo lo_s vreflo 1k
 Vhi hi_s 0 0.75
 Rhi hi_s vrefhi 1k
-Xbias vdd 0 vreflo vdd ib_cbuf ib_ref ib_integ ib_cmp ib_steer v2i
+Xbias vdd 0 vreflo vdd ib_cbuf ib_ref ib_integ ib_cmp ib_steer v2i_sense v2i_sense v2i
 Vcbuf ib_cbuf 0 0
 Vref ib_ref 0 0
 Vsteer ib_steer 0 0

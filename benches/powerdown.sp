@@ -54,7 +54,7 @@ vrst_off rst_off 0 0
 vrange_off range_off 0 0
 rsens_copy sensor pin_copy 290k
 cpin_copy pin_copy 0 20p
-xv2i vdd_v2i 0 vreflo_copy bias_off ib_cbuf ib_ref ib_integ ib_cmp ib_steer v2i
+xv2i vdd_v2i 0 vreflo_copy bias_off ib_cbuf ib_ref ib_integ ib_cmp ib_steer v2i_sense v2i_sense v2i
 xgm vdd_cbuf_gm 0 vrefhi_copy vreflo_copy pin_copy top bot sel o1 ib_cbuf bias_off cbuf_gm
 xcore vdd_refcore 0 o1 top bot pin_copy vdump_copy ph_off take rst_off sel ib_ref bias_off range_off refcore
 xinteg vdd_integ 0 pin_copy vreflo_copy vrefhi_copy vint ib_integ rst_off bias_off integ

@@ -8,7 +8,7 @@ Ven en_src 0 {vdd}
 Ren en_src bias_en 1k
 
 * load each output with a bias diode like the blocks' own
-Xdut vdd 0 vreflo bias_en ib_cbuf ib_ref ib_integ ib_cmp ib_steer v2i
+Xdut vdd 0 vreflo bias_en ib_cbuf ib_ref ib_integ ib_cmp ib_steer x sense v2i
 XMl1 ib_cbuf ib_cbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMl2 ib_ref ib_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vmeter ib_integ integ_load 0
@@ -16,13 +16,15 @@ XMl3 integ_load integ_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 p
 XMl4 ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMl5 ib_steer ib_steer 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* drive the amplifier input through a large capacitor, so the loop stays closed at DC
-Cbreak xdut.sense drive 1
+* break the loop between the ports x and sense, closed at DC and open at AC
+* The break lies outside the cell, so the bench runs the same on the extracted v2i, whose inner nodes are renumbered.
+Lx x sense 1T
+Cbreak sense drive 1T
 Vdrive drive 0 dc 0 ac 1
 
 .control
 set num_threads=1
-save i(vmeter) xdut.x xdut.sense
+save i(vmeter) x sense
 
 * read the bias current with the loop closed
 echo "v2i_ac: operating point"
@@ -30,11 +32,10 @@ op
 let iref = i(vmeter)*1e6
 echo "iref_ua = $&iref"
 
-* open Rsense for AC only, which breaks the loop at the gate of the amplifier input
-alter @r.xdut.xrsense.rbody[ac]=1e15
+* loop gain from the amplifier input at sense round to the follower source at x
 echo "v2i_ac: loop gain from 10 Hz to 1 GHz"
 ac dec 40 10 1g
-let loop = -v(xdut.x)/v(xdut.sense)
+let loop = -v(x)/v(sense)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac gain_db find loop_db at=10

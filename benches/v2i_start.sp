@@ -8,7 +8,7 @@ Ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 Ren en_src bias_en 1k
 
 * start copy A from enable with vdd already up
-Xwake vdd 0 vreflo bias_en wa1 wa2 wa3 wa4 wa5 v2i
+Xwake vdd 0 vreflo bias_en wa1 wa2 wa3 wa4 wa5 wake_sense wake_sense v2i
 XMwa1 wa1 wa1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMwa2 wa2 wa2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vmeter_wake wa3 wa3_load 0
@@ -19,7 +19,7 @@ XMwa5 wa5 wa5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * start copy B from a supply ramp of 1 us at 1 us, with bias_en tied high
 Vramp vdd_ramp 0 pwl(0 0 1u 0 2u {vdd})
 Ren_ramp vdd_ramp en_ramp 1k
-Xramp vdd_ramp 0 vreflo en_ramp ra1 ra2 ra3 ra4 ra5 v2i
+Xramp vdd_ramp 0 vreflo en_ramp ra1 ra2 ra3 ra4 ra5 ramp_sense ramp_sense v2i
 XMra1 ra1 ra1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMra2 ra2 ra2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vmeter_ramp ra3 ra3_load 0

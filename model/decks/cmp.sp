@@ -2,7 +2,7 @@
 Vdd vdd 0 {vdd}
 Vlo lo_s 0 0.35
 Rlo lo_s vreflo 1k
-Xbias vdd 0 vreflo vdd ib_cbuf ib_ref ib_integ ib_cmp ib_steer v2i
+Xbias vdd 0 vreflo vdd ib_cbuf ib_ref ib_integ ib_cmp ib_steer v2i_sense v2i_sense v2i
 Vcbuf ib_cbuf 0 0
 Vref ib_ref 0 0
 Vinteg ib_integ 0 0

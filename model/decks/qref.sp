@@ -11,7 +11,7 @@ Vlo lo_s 0 0.35
 Rlo lo_s vreflo 1k
 Vdump dump_s 0 {dump_level}
 Rdump dump_s vdump {rdump}
-Xbias vdd 0 vreflo vdd ib_cbuf ib_ref ib_integ ib_cmp ib_steer v2i
+Xbias vdd 0 vreflo vdd ib_cbuf ib_ref ib_integ ib_cmp ib_steer v2i_sense v2i_sense v2i
 Vinteg ib_integ 0 0
 Vcmp ib_cmp 0 0
 Vsteer ib_steer 0 0
