@@ -34,7 +34,11 @@ setcs sourcepath = ( $sourcepath '{root}' )
 # controller images of benches/chip.spice, and what ngspice prints when d_cosim cannot load one
 CONTROLLERS = ["insigma_ctrl.vvp", "insigma_ctrl_pair.vvp"]
 CONTROLLER_PATH = re.compile(r'sim_args=\["\$ROOT/build/rtl/([A-Za-z0-9_]+\.vvp)"\]')
+CONTROLLER_NAMED = re.compile(r'sim_args=\["([A-Za-z0-9_]+\.vvp)"\]')
 CONTROLLER_FAILED = ["unable to open input file", "mismatched xspice/co-simulator"]
+
+# longest that one deck may run, as signoff allows a run
+DECK_TIMEOUT = 1800.0
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FIELD = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+)")
@@ -160,16 +164,29 @@ def check_log(name, log):
             raise ExtractionError(f"{name}: the controller did not load: {line.strip()}")
 
 
-def run_deck(name, workdir, header, netlist, range_sel, deck_path=None):
+def run_deck(name, workdir, header, netlist, range_sel, deck_path=None, timeout=DECK_TIMEOUT):
     """Run one deck in workdir and return its log; fail on any simulator error."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     prepare_folder(workdir)
     deck = workdir / f"{name}.sp"
-    deck.write_text(compose(deck_path or DECKS / f"{name}.sp", header, netlist, range_sel))
+    text = compose(deck_path or DECKS / f"{name}.sp", header, netlist, range_sel)
+    deck.write_text(text)
+
+    # An image that d_cosim cannot open can leave ngspice waiting for good, so look for it first.
+    for image in CONTROLLER_NAMED.findall(text):
+        if not (workdir / image).is_file():
+            raise ExtractionError(f"{name}: the controller did not load: {image} is not in {workdir}")
+
     print(f"extract: running {name} in range {range_sel}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        log = error.stdout.decode(errors="replace") if isinstance(error.stdout, bytes) else (error.stdout or "")
+        (workdir / f"{name}.log").write_text(log)
+        check_log(name, log)
+        raise ExtractionError(f"{name}: ngspice ran over {timeout:.0f} s") from None
     log = result.stdout
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0:
@@ -206,27 +223,39 @@ def fields(line, keys):
 
 def qref_from_log(log):
     """Fit the charge per decision to slope, pin level, dump level and a repeated draw."""
-    points = [fields(line, ["rsens", "dump", "rdump", "q_fc", "v_open"])
+    points = [fields(line, ["rsens", "dump", "rdump", "q_fc", "v_open", "va", "vb"])
               for line in log.splitlines() if line.startswith("point ")]
-    repeats = [fields(line, ["q1_fc", "v1", "q2_fc", "v2"])
+    repeats = [fields(line, ["q1_fc", "v1", "q2_fc", "v2", "va2", "vb2"])
                for line in log.splitlines() if line.startswith("repeat ")]
     if len(points) != 7 or len(repeats) != 1:
         raise ExtractionError(f"qref: {len(points)} points and {len(repeats)} repeats, expected 7 and 1")
-    cpin_macro = need(figures(log), "cpin_macro_pf", "qref") * 1e-12
+    values = figures(log)
+    cpin_macro = need(values, "cpin_macro_pf", "qref") * 1e-12
     if not 0.0 <= cpin_macro < 2e-12:
         raise ExtractionError(f"qref: the macro's own pin capacitance of {cpin_macro:.3g} F is not 0 to 2 pF")
-    return fit_qref(points, repeats[0], cpin_macro)
+    cpin_core = need(values, "cpin_core_ff", "qref") * 1e-15
+    if not 0.0 <= cpin_core < 100e-15:
+        raise ExtractionError(f"qref: the core's own pin capacitance of {cpin_core:.3g} F is not 0 to 100 fF")
+    return fit_qref(points, repeats[0], cpin_macro, cpin_core)
 
 
 def slope_of(rsens, v_open, cpin_macro):
     return (VSENSOR - v_open) / (rsens * (CPIN_DECK + cpin_macro))
 
 
-def fit_qref(points, repeat, cpin_macro):
-    """Points are the seven draws of the qref deck in order, charges in fC."""
+def drawn(q_fc, va, vb, cpin_core):
+    """Charge of one draw, less what the core's own pin capacitance took as the pin moved from va to vb.
+    That capacitance belongs to the pin, and the loop gets its charge back as the pin returns."""
+    return q_fc * 1e-15 - cpin_core * (vb - va)
+
+
+def fit_qref(points, repeat, cpin_macro, cpin_core):
+    """Points are the seven draws of the qref deck in order, charges in fC.
+    The pin capacitance on chip is XCFF's (cpin_macro, metered apart) and the core's own."""
     low, mid, high, below, above, dump, rdump = points
     for point in (low, mid, high, below, above, dump, rdump):
-        point["q"] = point["q_fc"] * 1e-15
+        point["q"] = drawn(point["q_fc"], point["va"], point["vb"], cpin_core)
+    cpin_macro = cpin_macro + cpin_core
 
     # pin level, at the low slope
     if abs(above["v_open"] - below["v_open"]) < 0.05:
@@ -250,7 +279,7 @@ def fit_qref(points, repeat, cpin_macro):
     def charge(v_open, rsens):
         s = slope_of(rsens, v_open, cpin_macro)
         return q0 + q1 * s + q2 * s * s + qref_pin * (v_open - VREFLO)
-    qref_repeat = repeat["q2_fc"] * 1e-15 - charge(repeat["v2"], mid["rsens"])
+    qref_repeat = drawn(repeat["q2_fc"], repeat["va2"], repeat["vb2"], cpin_core) - charge(repeat["v2"], mid["rsens"])
 
     return {
         "qref0": q0,
@@ -262,6 +291,7 @@ def fit_qref(points, repeat, cpin_macro):
         "qref_repeat": qref_repeat,
         "slope_full_scale": slopes[1],
         "cpin_macro": cpin_macro,
+        "cpin_core": cpin_core,
     }
 
 
@@ -463,6 +493,7 @@ def print_figures(params):
     print(f"qref_pin_fc_per_mv = {params['qref_pin'] * 1e12:.4f}")
     print(f"qref_repeat_fc = {params['qref_repeat'] * 1e15:.3f}")
     print(f"cpin_macro_pf = {params['cpin_macro'] * 1e12:.3f}")
+    print(f"cpin_core_ff = {params['cpin_core'] * 1e15:.2f}")
     print(f"gm_us = {params['gm1'] * 1e6:.3f}")
     print(f"integ_offset_mv = {params['integ_offset'] * 1e3:.3f}")
     print(f"cint_pf = {params['cint'] * 1e12:.3f}")

@@ -170,6 +170,48 @@ class QrefTest(unittest.TestCase):
             with self.subTest(name), self.assertRaisesRegex(extract.ExtractionError, "cpin_macro|pin capacitance"):
                 self.fit(lines)
 
+    def core_pin_lines(self, cpin_core_ff):
+        """The case's draws as metered with the core's own pin capacitance on the pin, which takes
+        cpin_core * (vb - va) of each window's charge as the pin moves."""
+        lines = []
+        for index, line in enumerate(qref_lines()):
+            if line.startswith("point ") or line.startswith("repeat "):
+                key, va_key, vb_key = ("q2_fc", "va2", "vb2") if line.startswith("repeat ") else ("q_fc", "va", "vb")
+                fields = dict(item.split("=") for item in line.split()[1:])
+                va, vb = 0.43 + 0.01 * index, 0.35 - 0.005 * index
+                fields[key] = f"{float(fields[key]) + cpin_core_ff * (vb - va):.10e}"
+                fields[va_key], fields[vb_key] = f"{va:.6e}", f"{vb:.6e}"
+                line = line.split()[0] + " " + " ".join(f"{name}={value}" for name, value in fields.items())
+            lines.append(line.replace("cpin_core_ff =  0.000000e+00", f"cpin_core_ff =  {cpin_core_ff:.6e}"))
+        return lines
+
+    def test_core_pin_capacitance_leaves_the_draw(self):
+        print("  the core's own pin capacitance is taken out of each draw and added to the pin")
+        params = self.fit(self.core_pin_lines(20.0))
+        # the slopes grow by the 20 fF that the pin gains, so the slope coefficients hold to about 0.1%
+        for key, value, tolerance in (("qref0", QREF0, 1e-5), ("qref_slope1", QREF_SLOPE1, 2e-3),
+                                      ("qref_pin", QREF_PIN, 1e-4), ("qref_dump", QREF_DUMP, 1e-4),
+                                      ("qref_repeat", QREF_REPEAT, 1e-3)):
+            with self.subTest(key=key):
+                self.assertTrue(math.isclose(params[key], value, rel_tol=tolerance), f"{key} = {params[key]:.6g}")
+        self.assertTrue(math.isclose(params["cpin_core"], 20e-15, rel_tol=1e-9))
+        self.assertTrue(math.isclose(params["cpin_macro"], 20e-15, rel_tol=1e-9))
+
+    def test_core_pin_capacitance_ignored_misses(self):
+        print("  the same draws read without the core's capacitance miss qref0 by over 0.05%")
+        lines = [line.replace("cpin_core_ff =  2.000000e+01", "cpin_core_ff =  0.000000e+00")
+                 for line in self.core_pin_lines(20.0)]
+        self.assertGreater(abs(self.fit(lines)["qref0"] / QREF0 - 1), 5e-4)
+
+    def test_missing_or_wrong_core_pin_capacitance_fails(self):
+        missing = [line for line in qref_lines() if not line.startswith("cpin_core_ff")]
+        negative = [line.replace("cpin_core_ff =  0.000000e+00", "cpin_core_ff = -5.000000e+00") for line in qref_lines()]
+        large = [line.replace("cpin_core_ff =  0.000000e+00", "cpin_core_ff =  5.000000e+02") for line in qref_lines()]
+        no_window = [line.replace(" va=4.200000e-01", "") for line in qref_lines()]
+        for name, lines in (("missing", missing), ("negative", negative), ("large", large), ("no window", no_window)):
+            with self.subTest(name), self.assertRaisesRegex(extract.ExtractionError, "cpin_core|core's own|va"):
+                self.fit(lines)
+
     def test_garbled_point_fails(self):
         for old, new in (("v_open=3.511000e-01", "v_open=-nan"), ("q_fc=1.6004029255e+03", "q_fc=")):
             lines = [line.replace(old, new) for line in qref_lines()]
@@ -352,13 +394,13 @@ class ComposeTest(unittest.TestCase):
 class ControllerTest(unittest.TestCase):
     """ngspice lowercases a d_cosim path, so a composed deck names its controller inside the run folder."""
 
-    def run_controller_deck(self, folder):
+    def run_controller_deck(self, folder, timeout=60.0):
         workdir = pathlib.Path(folder) / "CapitalRun"
         workdir.mkdir()
         (workdir / "header.spice").write_text("* no corner\n")
         (workdir / "cells.spice").write_text("* no cells\n")
         return extract.run_deck("controller", workdir, str(workdir / "header.spice"), str(workdir / "cells.spice"),
-                                0, CASES / "controller_deck.sp")
+                                0, CASES / "controller_deck.sp", timeout)
 
     def test_composed_decks_name_the_image_in_the_run_folder(self):
         print("  composed loop decks name each controller image by its file name alone")
@@ -394,8 +436,14 @@ class ControllerTest(unittest.TestCase):
         def spiceinit_only(workdir):
             extract.write_once(pathlib.Path(workdir) / ".spiceinit", extract.SPICEINIT.format(root=ROOT).encode())
         with tempfile.TemporaryDirectory() as folder, mock.patch.object(extract, "prepare_folder", spiceinit_only):
-            with self.assertRaisesRegex(extract.ExtractionError, "the controller did not load"):
+            with self.assertRaisesRegex(extract.ExtractionError, "the controller did not load: insigma_ctrl.vvp"):
                 self.run_controller_deck(folder)
+
+    def test_deck_over_time_fails(self):
+        print("  a deck that runs over its time fails and names the time")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(extract.ExtractionError, "ran over"):
+                self.run_controller_deck(folder, timeout=0.01)
 
     def test_log_checks(self):
         print("  the log check names a controller that did not load, and passes a clean log")

@@ -78,14 +78,24 @@ foreach r 145Meg $r_full $r_double
   tran 0.1n 0.45u
   meas tran qdraw integ i(vmeas) from=0.255u to=0.45u
   meas tran vend find v(pin_ext) at=0.374u
+  meas tran va find v(pin_ext) at=0.255u
+  meas tran vb find v(pin_ext) at=0.45u
   let q_fc = qdraw*1e15
-  echo "point rsens=$r dump=0.35 rdump=100 q_fc=$&q_fc v_open=$&vend"
+  echo "point rsens=$r dump=0.35 rdump=100 q_fc=$&q_fc v_open=$&vend va=$&va vb=$&vb"
   if k = 0
     meas tran qff integ i(vff) from=0.255u to=0.45u
     meas tran vff_start find v(pin_ext) at=0.255u
     meas tran vff_end find v(pin_ext) at=0.45u
     let cpin_macro = qff/(vff_end - vff_start)*1e12
     echo "cpin_macro_pf = $&cpin_macro"
+  end
+  * the core's own pin capacitance, from the steepest ramp before the draw
+  if k = 2
+    meas tran qcore integ i(vmeas) from=0.03u to=0.225u
+    meas tran vcore_start find v(pin_ext) at=0.03u
+    meas tran vcore_end find v(pin_ext) at=0.225u
+    let cpin_core = qcore/(vcore_end - vcore_start)*1e15
+    echo "cpin_core_ff = $&cpin_core"
   end
   let start[k] = vstart
   let k = k + 1
@@ -100,8 +110,10 @@ foreach shift -$pin_step $pin_step
   tran 0.1n 0.45u
   meas tran qdraw integ i(vmeas) from=0.255u to=0.45u
   meas tran vend find v(pin_ext) at=0.374u
+  meas tran va find v(pin_ext) at=0.255u
+  meas tran vb find v(pin_ext) at=0.45u
   let q_fc = qdraw*1e15
-  echo "point rsens=145Meg dump=0.35 rdump=100 q_fc=$&q_fc v_open=$&vend"
+  echo "point rsens=145Meg dump=0.35 rdump=100 q_fc=$&q_fc v_open=$&vend va=$&va vb=$&vb"
 end
 
 * move the dump level, then feed it through 1 kOhm
@@ -112,16 +124,20 @@ reset
 tran 0.1n 0.45u
 meas tran qdraw integ i(vmeas) from=0.255u to=0.45u
 meas tran vend find v(pin_ext) at=0.374u
+meas tran va find v(pin_ext) at=0.255u
+meas tran vb find v(pin_ext) at=0.45u
 let q_fc = qdraw*1e15
-echo "point rsens=145Meg dump=0.40 rdump=100 q_fc=$&q_fc v_open=$&vend"
+echo "point rsens=145Meg dump=0.40 rdump=100 q_fc=$&q_fc v_open=$&vend va=$&va vb=$&vb"
 alterparam dump_level = 0.35
 alterparam rdump = 1k
 reset
 tran 0.1n 0.45u
 meas tran qdraw integ i(vmeas) from=0.255u to=0.45u
 meas tran vend find v(pin_ext) at=0.374u
+meas tran va find v(pin_ext) at=0.255u
+meas tran vb find v(pin_ext) at=0.45u
 let q_fc = qdraw*1e15
-echo "point rsens=145Meg dump=0.35 rdump=1k q_fc=$&q_fc v_open=$&vend"
+echo "point rsens=145Meg dump=0.35 rdump=1k q_fc=$&q_fc v_open=$&vend va=$&va vb=$&vb"
 
 * draw twice at the full-scale slope of 20 pF
 alterparam rdump = 100
@@ -135,8 +151,10 @@ meas tran qfirst integ i(vmeas) from=0.255u to=0.45u
 meas tran qsecond integ i(vmeas) from=0.505u to=0.7u
 meas tran vfirst find v(pin_ext) at=0.374u
 meas tran vsecond find v(pin_ext) at=0.624u
+meas tran va2 find v(pin_ext) at=0.505u
+meas tran vb2 find v(pin_ext) at=0.7u
 let q1_fc = qfirst*1e15
 let q2_fc = qsecond*1e15
-echo "repeat q1_fc=$&q1_fc v1=$&vfirst q2_fc=$&q2_fc v2=$&vsecond"
+echo "repeat q1_fc=$&q1_fc v1=$&vfirst q2_fc=$&q2_fc v2=$&vsecond va2=$&va2 vb2=$&vb2"
 .endc
 .end
