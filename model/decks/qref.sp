@@ -75,7 +75,7 @@ foreach r 145Meg $r_full $r_double
     alterparam v0 = $&vstart
     reset
   end
-  tran 0.1n 0.45u
+  tran 0.1n 0.46u
   meas tran qdraw integ i(vmeas) from=0.255u to=0.45u
   meas tran vend find v(pin_ext) at=0.374u
   meas tran va find v(pin_ext) at=0.255u
@@ -107,7 +107,7 @@ foreach shift -$pin_step $pin_step
   let vstart = start[0] + $shift
   alterparam v0 = $&vstart
   reset
-  tran 0.1n 0.45u
+  tran 0.1n 0.46u
   meas tran qdraw integ i(vmeas) from=0.255u to=0.45u
   meas tran vend find v(pin_ext) at=0.374u
   meas tran va find v(pin_ext) at=0.255u
@@ -121,7 +121,7 @@ let vstart = start[0]
 alterparam v0 = $&vstart
 alterparam dump_level = 0.40
 reset
-tran 0.1n 0.45u
+tran 0.1n 0.46u
 meas tran qdraw integ i(vmeas) from=0.255u to=0.45u
 meas tran vend find v(pin_ext) at=0.374u
 meas tran va find v(pin_ext) at=0.255u
@@ -131,7 +131,7 @@ echo "point rsens=145Meg dump=0.40 rdump=100 q_fc=$&q_fc v_open=$&vend va=$&va v
 alterparam dump_level = 0.35
 alterparam rdump = 1k
 reset
-tran 0.1n 0.45u
+tran 0.1n 0.46u
 meas tran qdraw integ i(vmeas) from=0.255u to=0.45u
 meas tran vend find v(pin_ext) at=0.374u
 meas tran va find v(pin_ext) at=0.255u
@@ -146,7 +146,7 @@ let vstart = start[1]
 alterparam v0 = $&vstart
 alterparam twice = 1
 reset
-tran 0.1n 0.7u
+tran 0.1n 0.72u
 meas tran qfirst integ i(vmeas) from=0.255u to=0.45u
 meas tran qsecond integ i(vmeas) from=0.505u to=0.7u
 meas tran vfirst find v(pin_ext) at=0.374u
