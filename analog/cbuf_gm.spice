@@ -13,9 +13,9 @@ XMOFF5 dx bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * Bias from the 5 uA input
 XMN0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit diode, long for matching
-XMN1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit into the tail diode
-XMP0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ tail diode, one sixth of a tail
-XMP2 vnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one unit into the NMOS cascode bias
+XMN1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units into the tail diode, so that vbp recovers from pair A's step within the draw
+XMP0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ tail diode, four units of 12/3 against eleven in a tail
+XMP2 vnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23 l=3 ad=6.67 as=6.67 pd=46.58 ps=46.58  $ 5 uA into the NMOS cascode bias, 23 rather than 24 since XMN1 runs 3% over 10 uA
 XRN vnc nd vss sky130_fd_pr__res_high_po w=0.35 l=60  $ 60 kOhm, so the sinks get 0.3 V that tracks Rref
 XMN2 nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink replica, same density
 XMN3 vpc ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit out of the PMOS cascode bias
@@ -31,14 +31,14 @@ XMNL vsel sel vreflo vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 
 XMPL vsel selb vreflo vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, balances injection
 
 * Pair A, bottom plate against vsel
-XMTA sa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ 27 uA tail, wide for 0.17 V at ss, long so gm holds between phases
-XMA1 fx bot sa sa sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt in its own well, moderate inversion for range
-XMA2 fy vsel sa sa sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches MA1
+XMTA sa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=3 ad=38.28 as=38.28 pd=264.58 ps=264.58  $ 27.5 uA tail, wide for 0.15 V at ss, L 3 so that its current holds as sa steps 0.4 V
+XMA1 fx bot sa sa sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58  $ lvt in its own well for range, narrow so that gm holds as Vds falls 0.4 V
+XMA2 fy vsel sa sa sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58  $ matches MA1
 
 * Pair B, top plate against vreflo
-XMTB sb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ matches MTA
-XMB1 fy top sb sb sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches pair A
-XMB2 fx vreflo sb sb sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches pair A
+XMTB sb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=3 ad=38.28 as=38.28 pd=264.58 ps=264.58  $ matches MTA
+XMB1 fy top sb sb sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58  $ matches pair A
+XMB2 fx vreflo sb sb sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58  $ matches pair A
 
 * Folded cascode
 XMSX fx ib vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ 37 uA, tail plus cascode current
