@@ -350,3 +350,105 @@ mended. The other two follow.
        each within 1 of the model's own record of draws, and the bench gives
        ``failures = 0`` (the ``.ci/run`` named above). The same bench on the controller before the
        change gives ``failures = 13``, because that window never ends.
+
+Review of the feed-forward buffer
+---------------------------------
+
+The ramp feed-forward of R10 was read as netlists and sign-off results, and
+the loop was run again outside the project's benches with the extracted core,
+at currents, pin capacitances and windows that the project's own runs did not
+use. Five findings came of it, R17 to R21. Unless a row says otherwise, its
+figures come from the runs named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Run and result
+   * - R17
+     - major
+     - ngspice lowercases the deck, paths in a ``.model`` card included, so
+       the ``d_cosim`` path that ``model/extract.py`` wrote into composed decks
+       named no file in a clone whose path holds capitals. ``model_agree``
+       then ran the transistor loop with no controller and printed
+       ``n_transistor = 0`` and ``dn = 158``.
+     - Composed decks name each controller image by its file name, and
+       ``extract.prepare_folder`` copies the images into the run folder, as
+       signoff does for its own decks. A run fails with "the controller did
+       not load" when the image is missing from the folder (checked before
+       ngspice starts, because ngspice can wait for good on an image it cannot
+       open) or when the log shows ``d_cosim`` failing to open it.
+     - ``tests/test_extract.py`` (``ControllerTest``): the controller deck
+       ``tests/cases/controller_deck.sp`` runs in a folder named
+       ``Insigma.../CapitalRun`` and turns the bias on (1.8 V), and fails with
+       that message without its image; composed loop decks name no
+       ``build/rtl`` path. ``signoff sim signoff/insigma.toml model_agree
+       --corner tt`` from a clone of 56a52ca in ``/tmp/CapsTest/Insigma``:
+       ``n_transistor = 159``, ``n_model = 159``, ``dn = 0``, the same as in
+       the project's own folder.
+   * - R18
+     - major
+     - ``buffer_ac`` broke the buffer's loop at the first-stage inputs, which
+       left the feed-forward path (pin, ``XCFF``, fx, ``o1``) closed, so the
+       printed margin was not the loop's own.
+     - ``buffer_ac`` (and so ``core_ac``) measures the loop at ``o1``,
+       between ``cbuf_gm`` and ``refcore``, which every path crosses, by
+       Middlebrook's double injection, T = (Tv·Ti - 1)/(Tv + Ti + 2)
+       (``benches/double_injection.inc``). The loop stays closed at DC.
+     - On a loop with a known gain (``tests/test_double_injection.py``, 1 mS
+       into 10 kOhm || 0.1 pF, then 20 kOhm || 0.2 pF and a gain of -30 with a
+       pole at 159 kHz) the fragment reads 69.77 deg and 29.81 MHz against the
+       analytic 69.771 deg and 29.808 MHz; a voltage injection alone misreads
+       that loop by over 5 deg, and a missing or reversed source prints no
+       margin. ``signoff sim signoff/insigma.toml buffer_ac`` on 3e12734,
+       extracted core: worse phase 74.4, 70.6 and 71.1 deg in phase 1 and
+       85.4, 85.7 and 79.7 deg in phase 2 at tt, ss_cold and ff_hot (the row
+       read 74.6, 72.7 and 70.9 deg at the first-stage inputs).
+   * - R19
+     - major
+     - ``make inl-transistors`` had run at tt only. At ff_hot, 10 pF and
+       5 uA over 1 ms the model counted 3504 against the transistors' 3507,
+       3 counts (0.096 %FS) under, because it took about 1.2 fC a decision
+       more than the circuit.
+     - The qref deck metered the core's own pin capacitance (18 to 19 fF of
+       switch junctions and wiring) with each draw. The ramp into it read as
+       a slope term (k1 four times its own size) and the pin's step at the
+       draw made Q fall at small pin capacitance (1.16 fC less at 10 pF than
+       at 20 pF at ff_hot, 0.60 fC more at 40 pF). The deck now meters that
+       capacitance on the ramp before a draw, ``extract.py`` takes its charge
+       out of each draw and gives it to the pin (56a52ca).
+     - ``make inl-transistors`` (10 pF, 1 ms, 10 nA, 1.25, 2.5 and 5 uA):
+       transistors 6 / 776 / 1552 / 3101 at tt (run on f5933de), 6 / 691 /
+       1382 / 2761 at ss_cold and 7 / 878 / 1754 / 3507 at ff_hot (run on the
+       working tree of fb2817a). The model with the mended deck (parameters
+       of ``model_inl`` on 56a52ca) counts 6 / 776 / 1551 / 3100, 5 / 691 /
+       1381 / 2761 and 7 / 877 / 1754 / 3505: worst -1, -1 and -2 counts.
+       Before the mend it counted 3504 at ff_hot. After the same two-point
+       trim (10 nA and 5 uA) the four transistor counts give an INL of
+       0.051, 0.040 and 0.040 %FS and the model's 0.037, 0.037 and
+       0.048 %FS. The transistor runs used the V2I before R21, which moves
+       no bias figure.
+   * - R21
+     - major
+     - ``v2i_ac`` opened the V2I's loop with ``alter
+       @r.xdut.xrsense.rbody[ac]`` and probed ``xdut.x`` and ``xdut.sense``.
+       An extracted block is flat and renumbered, so once ``v2i`` is drawn
+       that line names nothing and the run is void.
+     - ``x`` and ``sense`` are ports of ``v2i``, and ``afe`` ties them with a
+       wire. ``XRsense`` is gone: it carried no current, and its pole with the
+       input gate lay near 400 MHz, far above the 2 MHz crossover.
+       ``v2i_ac`` breaks the loop between the ports with its own 1 TH and
+       drives ``sense`` through 1 TF, and probes only ports (faf273d).
+     - ``v2i_ac`` on the schematic before and after at tt, ss_cold and
+       ff_hot: ``pm_deg`` 94.527 / 99.258 / 91.150 and 94.528 / 99.259 /
+       91.151 deg, ``ugf_mhz`` 1.955 / 2.101 / 1.982 both times, ``gain_db``
+       41.77 / 41.32 / 41.55 both times. ``v2i_start`` moves by under 1 ns,
+       ``powerdown`` at ff_hot is 0.440 uA both times, and ``loop_count`` at
+       tt counts 159 with a ratio of 2.013. The planted fault
+       ``v2i_cc_decimal`` still applies and gives 12.6 deg at tt. Note that
+       the loop now closes only through the wire in ``afe``, so a bench that
+       instantiates ``v2i`` must tie ``x`` to ``sense`` itself.

@@ -179,14 +179,16 @@ The parameters come from block decks in `model/decks/` that `model/extract.py` r
 
 | Deck | Blocks | Parameters |
 |---|---|---|
-| `qref.sp` | `cbuf_gm`, extracted `refcore`, `v2i` | Q0, k1, k2 from pin slopes of 0 and of full scale (5 uA, or 1.25 uA in range 1) into 20 pF and into 10 pF, kv from the pin 80 mV (40 mV in range 1) either side of 0.35 V, kd, kr, kp, all metered at the reference core's pin, and the macro's own pin capacitance `cpin_macro` metered at `cbuf_gm`'s pin |
+| `qref.sp` | `cbuf_gm`, extracted `refcore`, `v2i` | Q0, k1, k2 from pin slopes of 0 and of full scale (5 uA, or 1.25 uA in range 1) into 20 pF and into 10 pF, kv from the pin 80 mV (40 mV in range 1) either side of 0.35 V, kd, kr, kp, all metered at the reference core's pin, and the macro's own pin capacitance `cpin_macro`, metered at `cbuf_gm`'s pin (`XCFF`) and at the core's pin on the ramp before a draw (`cpin_core_ff`) |
 | `integ.sp` | `integ`, `v2i` | offset, Gm fitted over +-0.3 V, Cint at 1 MHz |
 | `steer.sp` | `steer`, `v2i` | R and Cc at 100 kHz, charge per decision from the current out of `vret` |
 | `cmp.sp` | `cmp`, `v2i` | delay from `ph` to `take` at 10 mV |
 
-Two command benches use them, each in both ranges: `model_agree_range1` and `model_inl_range1` run the same scripts with `--range 1`. `model_agree` runs the transistor loop at 4.0 uA for 256 cycles (`model/decks/loop_4u.sp`) and the model on the same window, and prints `dn`, the model's count less the transistors'. In range 1 it runs `benches/loop_count.sp` instead, 1.0 and 0.5 uA side by side, compares the model at 1.0 uA, and also prints the transistors' `ratio`, which the row `r1_count_ratio` takes, so range 1 needs no `loop_count` run of its own. `model_inl` runs 30 currents log-spaced from 10 nA to 5 uA (2.5 nA to 1.25 uA in range 1), each at 8 seeded window phases (a pin shift at the end of the wake hold), trims the line through the means of 16 windows at both ends, and prints the worst error in % of the full-scale count for Cpin of 10, 20 and 40 pF (`inl_pct`, the row). Beside it, `inl_avg_pct` is the INL of the phase-averaged transfer, the mean of the 8 windows at each current, which shows the bow without most of the quantization. Each bench simulates its own parameters, and both exit non-zero when a simulation fails. The model's pin is the off-chip capacitance, the 150 fF wire estimate and the macro's own pin capacitance (`cpin_macro`, mostly `XCFF`), which `qref.sp` meters apart from the draw.
+Two command benches use them, each in both ranges: `model_agree_range1` and `model_inl_range1` run the same scripts with `--range 1`. `model_agree` runs the transistor loop at 4.0 uA for 256 cycles (`model/decks/loop_4u.sp`) and the model on the same window, and prints `dn`, the model's count less the transistors'. In range 1 it runs `benches/loop_count.sp` instead, 1.0 and 0.5 uA side by side, compares the model at 1.0 uA, and also prints the transistors' `ratio`, which the row `r1_count_ratio` takes, so range 1 needs no `loop_count` run of its own. `model_inl` runs 30 currents log-spaced from 10 nA to 5 uA (2.5 nA to 1.25 uA in range 1), each at 8 seeded window phases (a pin shift at the end of the wake hold), trims the line through the means of 16 windows at both ends, and prints the worst error in % of the full-scale count for Cpin of 10, 20 and 40 pF (`inl_pct`, the row). Beside it, `inl_avg_pct` is the INL of the phase-averaged transfer, the mean of the 8 windows at each current, which shows the bow without most of the quantization. Each bench takes its parameters from block decks run at its own corner, cells and range, and both exit non-zero when a simulation fails. A block deck that another model bench already ran with exactly the same corner, cells, deck and range is not run again: `model/extract.py` keys each run by a digest of all of these, the first bench runs it under a lock, and the others copy its log and outputs from `build/block_runs/` and say so in their logs. The model's pin is the off-chip capacitance, the 150 fF wire estimate and the macro's own pin capacitance (`cpin_macro`), which is `XCFF` and the core's own pin (about 18 fF of switch junctions and wiring).
 
-`make inl-transistors` compares the model with the transistors where `model_agreement` is too coarse (`INL_RANGE=1` for range 1, at a quarter of each current). It runs the transistor loop with the extracted core at 10 pF over one 1 ms window (4000 cycles) at 10 nA, 1.25 uA, 2.5 uA and 5 uA, one ngspice run a core, and the model at the same currents, pin and window start, and prints each count difference (`sweeps/inl_transistors.toml`, `model/inl_transistors.py`, `model/decks/loop_long.sp`). A difference over 2 counts (0.06 %FS) is a model miss. The runs take about an hour of CPU each, so the target stays out of CI (results in R15 of `doc/design_review.rst`).
+The core's pin capacitance is metered with the draw, so `qref.sp` takes out of each draw the charge that it took as the pin moved over the metering window, cpin_core·(v_end - v_start), and gives that capacitance to the pin instead. Left in, it read as charge per decision: the ramp into it raised k1 about fourfold, and the pin's step at the draw made Q depend on the pin capacitance (1.2 fC less at 10 pF than at 20 pF at ff_hot), so the model took up to 1.2 fC a decision more than the transistors at 5 uA into 10 pF (R19 of `doc/design_review.rst`).
+
+`make inl-transistors` compares the model with the transistors where `model_agreement` is too coarse (`INL_RANGE=1` for range 1, at a quarter of each current). It runs the transistor loop with the extracted core at 10 pF over one 1 ms window (4000 cycles) at 10 nA, 1.25 uA, 2.5 uA and 5 uA, one ngspice run a core, and the model at the same currents, pin and window start, and prints each count difference (`sweeps/inl_transistors.toml`, `model/inl_transistors.py`, `model/decks/loop_long.sp`). A difference over 2 counts (0.06 %FS) is a model miss. The runs take about an hour of CPU each (50 to 55 minutes with all eight runs of two corners side by side on 8 cores), so the target stays out of CI (results in R15 and R19 of `doc/design_review.rst`). Use `make inl-transistors CORNER=ss_cold` for another corner.
 
 ## Controller verification
 
