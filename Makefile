@@ -6,7 +6,7 @@ CORNER ?= tt
 IVERILOG ?= iverilog
 BUILD := build
 
-BENCHES := loop_count loop_pin wake powerdown buffer_ac buffer_op qref_slope \
+BENCHES := loop_count loop_pin loop_pin_range1 wake powerdown buffer_ac buffer_op qref_slope \
 	v2i_ac v2i_start integ_gm cmp_delay steer_charge rz_charge noise
 
 PYTHON_EXE ?= /opt/eda/bin/python3

@@ -154,7 +154,7 @@ Qref's corner spread (1426 to 1812 fC over the corners in range 0, 357 to
 Electrical characteristics
 --------------------------
 
-The figures come from ``.ci/run`` on a clean clone of commit a541bdb
+The figures come from ``.ci/run`` on a clean clone of commit c73e0cf
 (``signoff run signoff/insigma.toml``, which ended SIGNOFF PASS). The corners are tt (1.8 V, 25 C),
 ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
 and C). Transistor figures come from benches in which the reference core is
@@ -184,55 +184,55 @@ from 1.8 V, 20 pF on the pin unless stated, 1 kOhm behind ``vrefhi`` and
    * - N(4.0 uA)/N(2.0 uA)
      - 1.94 to 2.06
      - 2.013
-     - 2.014
+     - 2.000
      - 2.000
      - extracted
    * - Charge per decision, pin at 0.35 V, fC
      -
      - 1613.2
-     - 1811.8
-     - 1426.3
-     - extracted
+     - 1614.5
+     - 1813.4
+     - 1427.3
    * - Charge per decision, pin ramping as at 5 uA less as at 10 nA, fC
      - 4 max
-     - 0.861
-     - 0.849
-     - 1.106
+     - 0.937
+     - 0.901
+     - 0.987
      - extracted
    * - Pin average at 5 uA less its set point, mV
      - +-15
-     - -0.23
-     - 0.16
-     - -0.12
+     - -0.18
+     - 0.28
+     - -0.10
      - extracted
    * - Pin average, 10 mismatch samples at tt, mV
      - +-15
-     - -2.01 to 2.23
+     - -3.09 to 2.85
      -
      -
      - extracted
    * - INL after two-point trim, 1 ms, worst of 10, 20 and 40 pF, %FS
      - 0.15 max
-     - 0.091
-     - 0.089
-     - 0.095
+     - 0.064
+     - 0.054
+     - 0.056
      - model
    * - INL of the phase-averaged transfer, worst of 10, 20 and 40 pF, %FS
      -
      - 0.067
-     - 0.053
-     - 0.070
-     - model
+     - 0.033
+     - 0.023
+     - 0.039
    * - INL at 20 pF, %FS
      -
      - 0.065
-     - 0.047
-     - 0.058
-     - model
+     - 0.049
+     - 0.051
+     - 0.044
    * - Model count less transistor count at 4.0 uA
      - +-2
+     - 0
      - -1
-     - 1
      - 0
      - model and extracted
    * - Enable to first valid window, us
@@ -243,9 +243,9 @@ from 1.8 V, 20 pF on the pin unless stated, 1 kOhm behind ``vrefhi`` and
      - extracted
    * - Charge buffer phase margin, both ranges, deg
      - 55 min
-     - 74.6
-     - 72.7
-     - 70.9
+     - 79.8
+     - 73.1
+     - 78.0
      - extracted
    * - V2I phase margin, deg
      - 60 min
@@ -261,15 +261,15 @@ from 1.8 V, 20 pF on the pin unless stated, 1 kOhm behind ``vrefhi`` and
      - schematic
    * - Supply current converting 5 uA, uA
      - 500 max at tt
-     - 437
-     - 406
-     - 486
+     - 442
+     - 412
+     - 492
      - extracted
    * - Power-down current, analog, uA
      - 1 max at ff_hot
      -
      -
-     - 0.440
+     - 0.439
      - extracted
    * - Comparator resolution at 1 mV, ns
      - 10 max
@@ -279,9 +279,9 @@ from 1.8 V, 20 pF on the pin unless stated, 1 kOhm behind ``vrefhi`` and
      - schematic
    * - Average current into ``vrefhi`` at 5 uA, nA
      - +-40
-     - 9.7
+     - 9.5
      - 8.7
-     - 12.7
+     - 12.6
      - extracted
 
 The count at a given current follows Qref, which moves with the MIM
@@ -304,9 +304,9 @@ of the range-0 currents.
    * - Count at 1.0 uA, 256 cycles
      -
      - 159
+     - 159
      - 141
      - 179
-     - extracted
    * - N(1.0 uA)/N(0.5 uA)
      - 1.94 to 2.06
      - 2.013
@@ -316,28 +316,28 @@ of the range-0 currents.
    * - Charge per decision, pin at 0.35 V, fC
      -
      - 403.6
-     - 453.1
-     - 357.0
-     - extracted
+     - 404.0
+     - 453.6
+     - 357.3
    * - Pin average at 1.25 uA less its set point, mV
      - +-15
-     - -0.20
-     - 0.10
-     - -0.26
+     - -0.15
+     - 0.07
+     - -0.22
      - extracted
    * - INL after two-point trim, 2.5 nA to 1.25 uA, 1 ms, worst of 10, 20
        and 40 pF, %FS
      - 0.15 max
-     - 0.096
-     - 0.089
-     - 0.103
+     - 0.058
+     - 0.065
+     - 0.055
      - model
    * - INL of the phase-averaged transfer, %FS
      -
      - 0.067
-     - 0.048
-     - 0.078
-     - model
+     - 0.038
+     - 0.035
+     - 0.042
    * - Model count less transistor count at 1.0 uA
      - +-2
      - -1
@@ -346,9 +346,9 @@ of the range-0 currents.
      - model and extracted
    * - Charge buffer phase margin, deg
      - 55 min
-     - 74.6
-     - 72.7
-     - 70.9
+     - 79.8
+     - 73.1
+     - 78.0
      - extracted
    * - Steering charge over that of range 0
      - 0.225 to 0.275
@@ -358,9 +358,9 @@ of the range-0 currents.
      - schematic
    * - Supply current converting 1.25 uA, uA
      -
-     - 435
-     - 404
-     - 484
+     - 440
+     - 410
+     - 489
      - extracted
 
 Range 1 wakes as range 0 does: at tt the first valid window starts 14.50 us
@@ -369,7 +369,7 @@ after enable, and its count lies 0.33 counts from the mean of the next three
 3a16980, before the loop decks moved to KLU).
 
 The plots below are drawn by ``doc/plots.py`` (``make plots``) from the tt
-bench output of the same run of a541bdb, ``build/signoff/insigma/spec``.
+bench output of the same run of c73e0cf, ``build/signoff/insigma/spec``.
 
 Temperature drift of the trimmed gain
 -------------------------------------
@@ -420,7 +420,9 @@ CI), and the change of a full-scale count from its 25 C value.
      - -0.012
 
 The figures come from ``make gain-drift`` at a541bdb with the extracted
-core. The count moves opposite to Qref.
+core, before the first stage was resized and before the qref deck took the
+core's own pin capacitance out of each draw; it was not run again. The count
+moves opposite to Qref.
 
 Note that the kit's MIM model has no temperature coefficient, so the figures
 hold only the drift of the circuit around Cref. The drift of the reference

@@ -432,6 +432,30 @@ figures come from the runs named in the row.
        0.051, 0.040 and 0.040 %FS and the model's 0.037, 0.037 and
        0.048 %FS. The transistor runs used the V2I before R21, which moves
        no bias figure.
+   * - R20
+     - major
+     - ``buffer_restore_mismatch`` read 95.6 of 100 uV on the 10 samples. The
+       kit draws mismatch per instance with no placement term, so a
+       common-centroid layout cannot improve the simulated figure, and a
+       drawn block is simulated finger by finger, which gives the fixed seeds
+       new draws.
+     - Pair A's inputs step 0.4 V between phases while pair B's stay, so its
+       tail node moved 0.38 V and gm_A stepped 0.81% against gm_B (tail
+       current +0.74%, the pair's own gm +0.31% at fixed current). The tails
+       are now 11 units of 12/3 with a bias diode of four units fed by two
+       sinks, and the pairs 11/0.5 (6601b5c, ``doc/failures.rst``). The ratio
+       step is 0.27%.
+     - ``buffer_op`` at tt on 6601b5c's first stage: the 10 CI samples give
+       0.6 to 41.7 uV (95.6 before), 100 samples (``--samples 100``, outside
+       CI) a mean of 22.4 uV, a sigma of 17.3 uV and a largest of 76.7 uV
+       (48.3, 32.9 and 128.7 uV before). The row judges tt only. The same
+       10 samples at ss_cold and ff_hot give worsts of 339 and 236 uV (334 and
+       291 before): at ss_cold tail A runs in triode in restore (0.15 V
+       across it), and at ff_hot the pairs' gm falls with their Vds. No row
+       asks for these corners and they are not mended. ``buffer_op`` takes
+       the restored voltage 5 ns after the rising edge of ``ph``, while
+       ``bot`` still rings, which adds about 29 uV at tt and 45 uV at ff_hot
+       to the nominal figure; the bench was left as it is.
    * - R21
      - major
      - ``v2i_ac`` opened the V2I's loop with ``alter

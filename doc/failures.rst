@@ -340,3 +340,47 @@ Cause: ``let`` vectors belong to the plot of the analysis that was current
 when they were made, and ``reset`` with a new ``tran`` makes a new plot.
 Fix: the first charge is kept in a shell variable (``set qs_first``) and the
 loop over the two passes is a ``foreach`` over a word list.
+
+Charge buffer restore error still near its limit on mismatch
+------------------------------------------------------------
+Seen: ``buffer_op`` on the 10 mismatch samples at tt gave a worst of 95.6 uV
+of 100 (samples 11.3, 52.0, 8.1, 4.0, 13.3, 95.6, 21.6, 80.2, 64.1 and
+30.3 uV), and 100 samples a mean of 48.3 uV, a sigma of 32.9 uV and 5 over
+100 uV (``--samples 100`` on 56a52ca).
+Cause: pair A's inputs step 0.4 V between restore and draw while pair B's stay,
+so pair A's tail node moves 0.38 V. Its tail current rose 0.74% through the
+tail's output conductance (0.55 V across it in restore), and the 16/0.5 lvt
+devices gained another 0.31% of gm as their Vds fell. gm_A then stepped 0.81%
+against gm_B, and that step times the offsets of pair B, the mirror loads and
+the sinks became a phase-dependent error (about 1% of each offset).
+Tried: tails 192/4 with a 32/4 diode (worst 109.5 uV, because the tail bias
+then recovered from the step's kick in about 130 ns), pairs of 32/1 and
+32/0.5 (147 and 113 uV, wider lvt pairs gain more gm as Vds falls), 12/1 mirror
+loads and 12/0.5 cascodes (ss_cold phase margin 64.5 deg and nominal errors of
+33 to 52 uV), 28/2 sinks (the mismatch moved from the sinks to the loads), a
+capacitor from ``sel`` to the tail bias (its best value lies within what wire
+coupling will add), and tails of 10 units to keep the supply current (worst
+60.1 uV, tt nominal -15.7 uV).
+Fix: tails of 11 units of 12/3 (132/3, 27.5 uA), a bias diode of four such
+units fed by two unit sinks so that the tail bias recovers within the draw,
+and pairs of 11/0.5, whose gm at fixed current falls slightly as Vds falls and
+so offsets the rest of the tail's step. The ratio step is 0.27% nominal. The
+10 CI samples give 0.6 to 41.7 uV and 100 samples a mean of 22.4 uV, a sigma
+of 17.3 uV and a largest of 76.7 uV (signed mean -7.8 uV, sigma 27.2 uV). The
+supply current while converting rises by about 5.5 uA at each corner.
+
+Charge per decision metered with the core's pin capacitance
+-----------------------------------------------------------
+Seen: ``make inl-transistors`` at ff_hot, 10 pF, 5 uA: the model counted 3504
+against the transistors' 3507 over 1 ms, and took about 1.2 fC a decision
+more than the circuit.
+Cause: ``qref.sp`` meters the charge into the core's pin over a 195 ns window
+around the draw, and that pin carries about 18 fF of its own (switch junctions
+and wiring). The ramp into it read as a slope term, and the pin's step at the
+draw as a dependence on the pin capacitance (1.16 fC less at 10 pF than at
+20 pF at ff_hot). In the loop that capacitance only holds the pin's state.
+Fix: ``qref.sp`` meters the core's pin capacitance on the ramp before a draw
+(``cpin_core_ff``), ``extract.py`` takes cpin_core·(v_end - v_start) out of
+each draw and adds the capacitance to the model's pin. The slope term fell
+from 1.06 to 0.20 fC at full scale at ff_hot, and the model's INL from 0.091
+to 0.095 %FS to 0.053 to 0.060 %FS.

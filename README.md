@@ -71,23 +71,23 @@ The 2 pF on `vdump` closes the top plate's charge on chip at every restore and a
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a541bdb on 2026-12-23, with an empty HOME and a copy of `shared/` beside it, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt, and ended SIGNOFF PASS. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The Source column says where a figure comes from: "extracted" means that the reference core (`refcore`) is simulated from its Magic extraction (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, "model" means the real-number model with parameters from block runs of the same kind at that corner, and "logic" means the controller's RTL or netlist. Note that the tool labels every transistor figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
+The figures below come from `.ci/run` on a clean clone of commit c73e0cf on 2026-12-23, with an empty HOME and a copy of `shared/` beside it, whose `signoff run signoff/insigma.toml` ran each bench at the three corners of the specification and the mismatch rows on 10 fixed-seed samples at tt, and ended SIGNOFF PASS. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The Source column says where a figure comes from: "extracted" means that the reference core (`refcore`) is simulated from its Magic extraction (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, "model" means the real-number model with parameters from block runs of the same kind at that corner, and "logic" means the controller's RTL or netlist. Note that the tool labels every transistor figure "schematic" because the other blocks are; the `cells.spice` of every run holds `refcore` as extracted by Magic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| `count_ratio`, N(4 uA)/N(2 uA) | 1.94 to 2.06 | 2.013 (159/79) | 2.014 (141/70) | 2.000 (180/90) | `loop_count` | extracted |
+| `count_ratio`, N(4 uA)/N(2 uA) | 1.94 to 2.06 | 2.013 (159/79) | 2.000 (142/71) | 2.000 (180/90) | `loop_count` | extracted |
 | `count_4u_typical` | 156 to 164 | 159 | | | `loop_count` | extracted |
-| `pin_deviation`, mV | +-15 | -0.23 | 0.16 | -0.12 | `loop_pin` | extracted |
-| `pin_deviation_mismatch`, mV, 10 samples | +-15 | -2.01 to 2.23 | | | `loop_pin` | extracted |
-| `buffer_phase_margin`, deg, both ranges | 55 min | 74.6 | 72.7 | 70.9 | `buffer_ac` | extracted |
+| `pin_deviation`, mV | +-15 | -0.18 | 0.28 | -0.10 | `loop_pin` | extracted |
+| `pin_deviation_mismatch`, mV, 10 samples | +-15 | -3.09 to 2.85 | | | `loop_pin` | extracted |
+| `buffer_phase_margin`, deg, both ranges | 55 min | 79.8 | 73.1 | 78.0 | `buffer_ac` | extracted |
 | `v2i_phase_margin`, deg | 60 min | 94.5 | 99.3 | 91.2 | `v2i_ac` | schematic |
 | `v2i_startup`, us, -40 C / 85 C | 5 max | 1.40 / 1.52 | 1.46 / 1.71 | 1.24 / 1.32 | `v2i_start` | schematic |
 | `wake_to_valid`, us | 20 max | 14.50 | 14.50 | 14.50 | `wake` | extracted |
-| `powerdown_current`, uA | 1 max | | | 0.440 | `powerdown` | extracted |
-| `active_current`, uA | 500 max | 437 | | | `loop_pin` | extracted |
-| `model_agreement`, counts | +-2 | -1 (158/159) | 1 (142/141) | 0 (180/180) | `model_agree` | model and extracted |
-| `inl`, %FS, worst of 10, 20, 40 pF | 0.15 max | 0.091 | 0.089 | 0.095 | `model_inl` | model |
-| `inl_stretch`, %FS | 0.05 max, stretch | 0.091 (missed) | 0.089 (missed) | 0.095 (missed) | `model_inl` | model |
+| `powerdown_current`, uA | 1 max | | | 0.439 | `powerdown` | extracted |
+| `active_current`, uA | 500 max | 442 | | | `loop_pin` | extracted |
+| `model_agreement`, counts | +-2 | 0 (159/159) | -1 (140/141) | 0 (180/180) | `model_agree` | model and extracted |
+| `inl`, %FS, worst of 10, 20, 40 pF | 0.15 max | 0.064 | 0.054 | 0.056 | `model_inl` | model |
+| `inl_stretch`, %FS | 0.05 max, stretch | 0.064 (missed) | 0.054 (missed) | 0.056 (missed) | `model_inl` | model |
 | `logic_bench`, failures | 0 max | 0 | | | `logic_bench` | logic |
 | `logic_reset`, unknown outputs | 0 max | 0 | | | `logic_reset` | logic |
 | `flow_violations` | 0 max | 0 | | | `logic_flow` | logic |
@@ -99,16 +99,16 @@ The rows of the second range are the project's own, in `signoff/insigma.toml`. T
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
 | `r1_count_ratio`, N(1.0 uA)/N(0.5 uA) | 1.94 to 2.06 | 2.013 (159/79) | 2.014 (141/70) | 1.989 (179/90) | `model_agree_range1` | extracted |
-| `r1_pin_deviation` at 1.25 uA, mV | +-15 | -0.20 | 0.10 | -0.26 | `loop_pin`, `range = 1` | extracted |
-| `r1_decision_errors` at 1.25 uA | 0 max | 0 of 233 | 0 of 216 | 0 of 236 | `loop_pin`, `range = 1` | extracted |
-| `r1_buffer_phase_margin`, deg, both phases, 10 to 40 pF | 55 min | 74.6 | 72.7 | 70.9 | `buffer_ac` | extracted |
+| `r1_pin_deviation` at 1.25 uA, mV | +-15 | -0.15 | 0.07 | -0.22 | `loop_pin_range1` | extracted |
+| `r1_decision_errors` at 1.25 uA | 0 max | 0 of 234 | 0 of 217 | 0 of 238 | `loop_pin_range1` | extracted |
+| `r1_buffer_phase_margin`, deg, both phases, 10 to 40 pF | 55 min | 79.8 | 73.1 | 78.0 | `buffer_ac` | extracted |
 | `r1_model_agreement` at 1.0 uA, counts | +-2 | -1 (158/159) | 0 (141/141) | 0 (179/179) | `model_agree_range1` | model and extracted |
-| `r1_inl`, %FS, 2.5 nA to 1.25 uA, worst of 10, 20, 40 pF | 0.15 max | 0.096 | 0.089 | 0.103 | `model_inl_range1` | model |
+| `r1_inl`, %FS, 2.5 nA to 1.25 uA, worst of 10, 20, 40 pF | 0.15 max | 0.058 | 0.065 | 0.055 | `model_inl_range1` | model |
 | `r1_steer_fraction`, range-1 over range-0 steering charge | 0.225 to 0.275 | 0.247 | 0.251 | 0.246 | `steer_charge`, `range = 1` | schematic |
 
-The charge per decision in range 1 is 403.6, 453.1 and 357.0 fC at tt, ss_cold and ff_hot, a quarter of range 0's (1613.1, 1811.7 and 1426.3 fC) within 0.1% (`model_agree_range1` and `model_agree`). In range 1 the lowest buffer margin is again in phase 1, where both ranges are alike, and phase 2 has 81.4 to 82.9 deg at tt, 79.2 to 82.7 at ss_cold and 77.5 to 77.6 at ff_hot. The level of `vdump` at the end of each restore (`vdump_mv` in `loop_pin`) is within 5 uV of its source in both ranges at every corner, so the 1.2 pC that the idle units push into `vdump` at each edge has settled long before the next draw. The supply current converting 1.25 uA at tt is 435 uA. A wake in range 1 at tt gave the same `t_valid_us` of 14.50 us and a first window 0.33 counts from the mean of the next three (`signoff sim signoff/insigma.toml wake --corner tt --samples 0 --at range=1` on the working tree of 3a16980, before the loop decks moved to KLU, outside CI).
+The charge per decision in range 1 is 404.0, 453.6 and 357.3 fC at tt, ss_cold and ff_hot, a quarter of range 0's (1614.5, 1813.4 and 1427.3 fC) within 0.1% (`model_agree_range1` and `model_agree`). In range 1 the lowest buffer margin is again in phase 1, where both ranges are alike, and phase 2 has 85.0 to 86.5 deg at tt, 82.5 to 86.8 at ss_cold and 81.2 to 81.4 at ff_hot. The level of `vdump` at the end of each restore (`vdump_mv` in `loop_pin` and `loop_pin_range1`) is within 5 uV of its source in both ranges at every corner, so the 1.2 pC that the idle units push into `vdump` at each edge has settled long before the next draw. The supply current converting 1.25 uA is 440, 410 and 489 uA at tt, ss_cold and ff_hot. A wake in range 1 at tt gave the same `t_valid_us` of 14.50 us and a first window 0.33 counts from the mean of the next three (`signoff sim signoff/insigma.toml wake --corner tt --samples 0 --at range=1` on the working tree of 3a16980, before the loop decks moved to KLU, outside CI).
 
-The INL at 10, 20 and 40 pF is 0.091, 0.065 and 0.048 %FS at tt, 0.089, 0.047 and 0.051 at ss_cold, and 0.095, 0.058 and 0.048 at ff_hot in range 0, and 0.096, 0.059 and 0.050 at tt, 0.089, 0.067 and 0.057 at ss_cold, and 0.103, 0.058 and 0.051 at ff_hot in range 1. The INL of the phase-averaged transfer (`inl_avg_pct`, the mean of the 8 windows at each current, printed beside the row) is at most 0.067, 0.053 and 0.070 %FS in range 0 and 0.067, 0.048 and 0.078 in range 1 at tt, ss_cold and ff_hot. Before the split of Cref's top plate the range-0 row was 0.066, 0.055 and 0.086 %FS (`.ci/run` of b743d31). What bows the transfer is mostly the pin voltage at S_pin opening, which moves Qref by 0.048 fC/mV at tt through the top plates' capacitance, and the charge at full-scale slope (0.84 fC at 20 pF in `model_agree` at tt against 0.66 before the split). The stretch row (0.05 %FS) is missed at every corner in both ranges and gates nothing. `make inl-transistors` compared the model with the transistors over 1 ms at 10 pF at tt before the split and found them within 1 count at 10 nA, 1.25, 2.5 and 5 uA (R15 of `doc/design_review.rst`); it was not run again with the split plates. The controller's leakage from the cell library (ff_100C_1v95) is 5.25 uW, about 2.7 uA from `vdig` at 1.95 V, which the analog `powerdown_current` row does not include.
+The INL at 10, 20 and 40 pF is 0.064, 0.049 and 0.052 %FS at tt, 0.054, 0.051 and 0.042 at ss_cold, and 0.056, 0.044 and 0.037 at ff_hot in range 0, and 0.058, 0.048 and 0.048 at tt, 0.065, 0.055 and 0.061 at ss_cold, and 0.055, 0.047 and 0.047 at ff_hot in range 1. The INL of the phase-averaged transfer (`inl_avg_pct`, the mean of the 8 windows at each current, printed beside the row) is at most 0.033, 0.023 and 0.039 %FS in range 0 and 0.038, 0.035 and 0.042 in range 1 at tt, ss_cold and ff_hot. The range-0 row read 0.091, 0.089 and 0.095 %FS in the `.ci/run` of a541bdb, before the qref deck took the core's own pin capacitance out of each draw (R19 of `doc/design_review.rst`), which had added a slope term of about 1 fC at full scale that the circuit does not have. What bows the transfer now is mostly the pin voltage at S_pin opening, which moves Qref by 0.048 fC/mV at tt through the top plates' capacitance. The stretch row (0.05 %FS) is missed at every corner in both ranges and gates nothing. `make inl-transistors` compared the model with the transistors over 1 ms at 10 pF at tt, ss_cold and ff_hot, and the worst differences are -1, -1 and -2 counts (R19 of `doc/design_review.rst`). The controller's leakage from the cell library (ff_100C_1v95) is 5.25 uW, about 2.7 uA from `vdig` at 1.95 V, which the analog `powerdown_current` row does not include.
 
 The counts in 256 cycles follow Qref, which moves with the MIM corner. The two-point trim in each range removes this.
 
@@ -118,32 +118,32 @@ The counts in 256 cycles follow Qref, which moves with the MIM corner. The two-p
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| `core_phase_margin`, deg, both phases, both ranges, 10 to 40 pF | 55 min (60 designed) | 74.6 | 72.7 | 70.9 | `core_ac` |
+| `core_phase_margin`, deg, both phases, both ranges, 10 to 40 pF | 55 min (60 designed) | 79.8 | 73.1 | 78.0 | `core_ac` |
 
-The lowest margin at each corner is in phase 1. In phase 2 it is 83.7 to 87.3 deg at tt, 83.4 to 92.7 at ss_cold and 78.6 to 79.2 at ff_hot over 10 to 40 pF in range 0, and the phase-2 unity-gain frequency at 20 pF is 55.7, 70.1 and 45.5 MHz.
+`buffer_ac`, which `core_ac` runs too, measures the buffer's loop at `o1`, between `cbuf_gm` and the core's driver, which every path of the loop crosses, pairs A and B and the feed-forward through `XCFF` alike. It injects a voltage in series and then a current into that node with the loop closed at DC, and combines the two by Middlebrook's double injection, T = (Tv·Ti - 1)/(Tv + Ti + 2) (`benches/double_injection.inc`, checked on a loop with a known gain in `tests/test_double_injection.py`). `v2i_ac` breaks the V2I's loop between its ports `x` and `sense`, which `afe` ties together, with a 1 TH inductor of its own, so the same bench serves the extracted block. The lowest margin at each corner is in phase 1. In phase 2 it is 83.7 to 87.3 deg at tt, 83.4 to 92.7 at ss_cold and 78.6 to 79.2 at ff_hot over 10 to 40 pF in range 0, and the phase-2 unity-gain frequency at 20 pF is 55.7, 70.1 and 45.5 MHz.
 
 The project's own rows come from the design review (`doc/design_review.rst`):
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| `buffer_dc_gain`, phase 1, dB | 60 min | 86.2 | 87.1 | 83.7 | `buffer_ac` |
-| `buffer_restore`, uV | 100 max | 3.4 | 7.7 | 75.5 | `buffer_op` |
-| `buffer_restore_mismatch`, uV, 10 samples | 100 max | 4.0 to 95.6 | | | `buffer_op` |
-| `qref_slope`, fC | 4 max | 0.861 | 0.849 | 1.106 | `qref_slope` |
-| `rz_charge`, fC | 2 max | 0.14 | 0.41 | 0.11 | `rz_charge` |
+| `buffer_dc_gain`, phase 1, dB | 60 min | 85.8 | 87.2 | 83.3 | `buffer_ac` |
+| `buffer_restore`, uV | 100 max | 7.0 | 7.2 | 44.3 | `buffer_op` |
+| `buffer_restore_mismatch`, uV, 10 samples | 100 max | 0.6 to 41.7 | | | `buffer_op` |
+| `qref_slope`, fC | 4 max | 0.937 | 0.901 | 0.987 | `qref_slope` |
+| `rz_charge`, fC | 2 max | 0.12 | 0.65 | 0.09 | `rz_charge` |
 | `steer_return`, fC | 0.1 max | 0.0049 | 0.0084 | 0.0029 | `steer_charge` |
 | `comparator_resolve`, ns | 10 max | 0.66 | 1.93 | 0.45 | `cmp_delay` |
 | `steer_return_mismatch`, fC, 10 samples | 0.1 max | 0.0047 to 0.0052 | | | `steer_charge` |
 | `integrator_gm`, uS | 14 to 26 | 19.76 | 20.17 | 19.68 | `integ_gm` |
-| `vrefhi_load`, nA | +-40 | 9.7 | 8.7 | 12.7 | `loop_pin` |
-| `vreflo_load`, nA | +-40 | -9.6 | -8.7 | -12.7 | `loop_pin` |
-| `decision_errors` | 0 max | 0 of 252 | 0 of 247 | 0 of 250 | `loop_pin` |
+| `vrefhi_load`, nA | +-40 | 9.5 | 8.7 | 12.6 | `loop_pin` |
+| `vreflo_load`, nA | +-40 | -9.4 | -8.6 | -12.6 | `loop_pin` |
+| `decision_errors` | 0 max | 0 of 252 | 0 of 244 | 0 of 252 | `loop_pin` |
 
 `qref_slope` meters the reference core's pin alone, because `XCFF` on the pin takes its share of the sensor ramp as pin capacitance, not as charge per decision. `rz_charge` is the charge that flows back into the held pin in the period after a draw, as `XCFF`'s switched plate settles on the dummy fold, and is returned charge, not a draw. `decision_errors` counts the decisions whose sign disagrees with `vint - vrefhi` at the latching edge where that difference exceeds 1 mV. The mismatch samples of `loop_pin` print 0 to 31 such decisions each, because the comparator's own offset on a sample is several mV; that figure is judged at the corners only. The top-level decks run at ngspice's default `reltol` (1e-3) with a 10 ns step limit and the KLU solver. The block benches were run outside CI at five crossings of process, supply, temperature and passives (`make crossings` at 478c316, before the second range, `doc/crossings.rst`), and every row was met there; they were not run again for this change.
 
 In power-down at ff_hot, `powerdown` prints 432 nA into `vdd`, 0.9 nA into `vdig`, 0.1 nA from `vdump`, 1.3 nA from `vret`, 2.6 nA from each of `vrefhi` and `vreflo` and 6.8 nA into the pin. Split by block (on a copy of the blocks held in power-down), `refcore` takes 400 nA, the off current of its wide output stage and of the range logic and split drivers drawn with the second range (306 nA before), `v2i` 19 nA, `cmp` 7 nA and the others under 1 nA each.
 
-Supply current while converting 5 uA at tt is 437 uA, of which the dummy fold takes 5 uA.
+Supply current while converting 5 uA is 442, 412 and 492 uA at tt, ss_cold and ff_hot, of which the dummy fold takes 5 uA. The row judges tt; ff_hot lies 8.5 uA inside the 500 uA, after the first stage's larger tail bias (R20 of `doc/design_review.rst`).
 
 The whole `.ci/run` of a541bdb took 30.6 minutes on 8 cores on an otherwise idle machine, just over the 30 minutes that CI aims at: 1507 s for the rows, 310 s for the planted faults, and the rest for the build, the measurement tests and `refcore`. Measured from each run's deck and log times in that run, the benches took these minutes (one core a run, except that the model benches run their block decks and Cpin cases side by side when cores are free):
 
