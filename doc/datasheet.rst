@@ -523,7 +523,8 @@ Loop waveforms
 
    Loop gain of the charge buffer in phase 1 (restore, top plate on
    ``vdump``) and phase 2 (top plate on the pin) with 10, 20 and 40 pF on
-   the pin, tt, extracted core (``buffer_ac``).
+   the pin, tt, extracted core, by double injection at ``o1``, which every
+   path of the loop crosses (``buffer_ac``).
 
 .. figure:: plot_v2i_start.png
 

@@ -24,7 +24,7 @@ PIN_TRACE_PERIODS = 96
 
 LOOP_PHASES = (0, 1)
 LOOP_CAPACITANCES = ("10p", "20p", "40p")
-LOOP_COLUMNS = ["frequency", "lgdb", "lgph"]
+LOOP_COLUMNS = ["frequency", "t_db", "t_deg"]
 LOOP_STOP_HZ = 2e9
 
 START_TEMPERATURES = (-40, 85)
