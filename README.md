@@ -114,13 +114,13 @@ The counts in 256 cycles follow Qref, which moves with the MIM corner. The two-p
 
 `signoff/refcore.toml` judges the drawn core alone in the same run, and ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, 11423 um2 (9633 um2 before the second range), and the planted layout fault caught by LVS. The drawn core keeps Cref as one 2 x 2 array on one bottom plate, with the top plate of `XCR1` routed on its own metal 4 to the `top` track and the other three joined in the gap between the rows of units. Magic finds 13.8 fF on `top` and 33.1 fF on `top3` (5.3 and 20.5 fF of it to `bot`), against 50.4 fF on the single top plate before. The feed-forward capacitors `XCFF` and `XCBAL`, their switches and the dummy fold are in `cbuf_gm` (`analog/cbuf_gm.spice`), the buffer's first stage, which is not drawn.
 
-`signoff/insigma.toml` plants five faults, each a patch in `tests/faults/` that signoff applies to a copy of the project and whose first lines say that it is a deliberate test bug: a decimal slip in the V2I's Miller capacitor (`v2i_cc_decimal`, caught by `v2i_phase_margin` with 12.0 to 15.4 deg), the integrator's inputs swapped on its instance line (`afe_integ_inputs`, caught by `model_agreement` with 142 to 180 counts), `XCFF` tied to the top plate instead of the pin (`cbuf_gm_ff_top`, caught by `inl` with 0.370 to 0.434 %FS), the count taken without the window's last decision (`ctrl_last_decision`, caught by `logic_bench` with 15 failures), and the three range-0 sink units of the steering cell tied to `ib` instead of `ib3` (`steer_range_gate`, caught by `r1_steer_fraction` at 1.00 at every corner). The figures are from the `.ci/run` of a541bdb. `signoff/refcore.toml` plants a Cref unit drawn without its via3 column (`refcore_mim_via3`, caught by LVS).
+`signoff/insigma.toml` plants five faults, each a patch in `tests/faults/` that signoff applies to a copy of the project and whose first lines say that it is a deliberate test bug: a decimal slip in the V2I's Miller capacitor (`v2i_cc_decimal`, caught by `v2i_phase_margin` with 12.0 to 15.4 deg), the integrator's inputs swapped on its instance line (`afe_integ_inputs`, caught by `model_agreement` with 140 to 180 counts), `XCFF` tied to the top plate instead of the pin (`cbuf_gm_ff_top`, caught by `inl` with 0.373 to 0.402 %FS), the count taken without the window's last decision (`ctrl_last_decision`, caught by `logic_bench` with 15 failures), and the three range-0 sink units of the steering cell tied to `ib` instead of `ib3` (`steer_range_gate`, caught by `r1_steer_fraction` at 1.00 at every corner). The figures are from the `.ci/run` of c73e0cf. `signoff/refcore.toml` plants a Cref unit drawn without its via3 column (`refcore_mim_via3`, caught by LVS).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | `core_phase_margin`, deg, both phases, both ranges, 10 to 40 pF | 55 min (60 designed) | 79.8 | 73.1 | 78.0 | `core_ac` |
 
-`buffer_ac`, which `core_ac` runs too, measures the buffer's loop at `o1`, between `cbuf_gm` and the core's driver, which every path of the loop crosses, pairs A and B and the feed-forward through `XCFF` alike. It injects a voltage in series and then a current into that node with the loop closed at DC, and combines the two by Middlebrook's double injection, T = (Tv·Ti - 1)/(Tv + Ti + 2) (`benches/double_injection.inc`, checked on a loop with a known gain in `tests/test_double_injection.py`). `v2i_ac` breaks the V2I's loop between its ports `x` and `sense`, which `afe` ties together, with a 1 TH inductor of its own, so the same bench serves the extracted block. The lowest margin at each corner is in phase 1. In phase 2 it is 83.7 to 87.3 deg at tt, 83.4 to 92.7 at ss_cold and 78.6 to 79.2 at ff_hot over 10 to 40 pF in range 0, and the phase-2 unity-gain frequency at 20 pF is 55.7, 70.1 and 45.5 MHz.
+`buffer_ac`, which `core_ac` runs too, measures the buffer's loop at `o1`, between `cbuf_gm` and the core's driver, which every path of the loop crosses, pairs A and B and the feed-forward through `XCFF` alike. It injects a voltage in series and then a current into that node with the loop closed at DC, and combines the two by Middlebrook's double injection, T = (Tv·Ti - 1)/(Tv + Ti + 2) (`benches/double_injection.inc`, checked on a loop with a known gain in `tests/test_double_injection.py`). `v2i_ac` breaks the V2I's loop between its ports `x` and `sense`, which `afe` ties together, with a 1 TH inductor of its own, so the same bench serves the extracted block. The lowest margin at each corner is in phase 1. In phase 2 it is 87.7 to 89.8 deg at tt, 88.0 to 96.9 at ss_cold and 82.5 to 83.2 at ff_hot over 10 to 40 pF in range 0, and the phase-2 unity-gain frequency at 20 pF is 44.6, 57.3 and 39.4 MHz. Before the first stage was resized for R20 the same break gave 74.4, 70.6 and 71.1 deg in phase 1 (`buffer_ac` on 3e12734), against 74.6, 72.7 and 70.9 deg at the first-stage inputs in the `.ci/run` of a541bdb.
 
 The project's own rows come from the design review (`doc/design_review.rst`):
 
@@ -145,26 +145,26 @@ In power-down at ff_hot, `powerdown` prints 432 nA into `vdd`, 0.9 nA into `vdig
 
 Supply current while converting 5 uA is 442, 412 and 492 uA at tt, ss_cold and ff_hot, of which the dummy fold takes 5 uA. The row judges tt; ff_hot lies 8.5 uA inside the 500 uA, after the first stage's larger tail bias (R20 of `doc/design_review.rst`).
 
-The whole `.ci/run` of a541bdb took 30.6 minutes on 8 cores on an otherwise idle machine, just over the 30 minutes that CI aims at: 1507 s for the rows, 310 s for the planted faults, and the rest for the build, the measurement tests and `refcore`. Measured from each run's deck and log times in that run, the benches took these minutes (one core a run, except that the model benches run their block decks and Cpin cases side by side when cores are free):
+The whole `.ci/run` of 62e9a76 (the commit after c73e0cf, which changes only documents and a make target) took 31.7 minutes on 8 cores on an otherwise idle machine, over the 30 minutes that CI aims at: 1566 s for the rows, 316 s for the planted faults, and the rest for the build, the measurement tests and `refcore`. It printed the same figures as the run of c73e0cf, which took 36.6 minutes because four `make inl-transistors` runs shared the machine at low priority: they kept the model benches from running their block decks side by side, and the planted faults took 641 s. Measured from each run's log times in the run of 62e9a76, the benches took these minutes (one core a run, except that the model benches run their block decks and Cpin cases side by side when cores are free, and a model bench that waits for another's block decks counts its wait):
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| `loop_pin` (13 in range 0, 3 in range 1) | 16 | 52.6 | 3.6 |
-| `model_agree_range1` (two converters, 80 us) | 3 | 26.5 | 9.2 |
-| `loop_count` (two converters, 80 us) | 3 | 25.7 | 9.0 |
-| `wake` (two converters, 80 us) | 3 | 24.5 | 8.9 |
-| `model_agree` | 3 | 13.3 | 4.6 |
-| `model_inl` | 3 | 8.7 | 2.9 |
-| `model_inl_range1` | 3 | 7.8 | 3.0 |
-| `steer_charge` (13 in range 0, 3 in range 1) | 16 | 5.5 | 0.6 |
-| `logic_flow` | 1 | 2.4 | 2.4 |
-| `qref_slope` | 3 | 1.8 | 0.6 |
-| `powerdown` | 1 | 1.6 | 1.6 |
+| `loop_pin` (range 0, 3 corners and 10 samples) | 13 | 46.4 | 4.0 |
+| `loop_count` (two converters, 80 us) | 3 | 28.3 | 9.7 |
+| `wake` (two converters, 80 us) | 3 | 27.6 | 10.0 |
+| `model_agree_range1` (two converters, 80 us) | 3 | 27.0 | 9.3 |
+| `model_agree` | 3 | 14.8 | 5.2 |
+| `loop_pin_range1` | 3 | 11.3 | 3.9 |
+| `model_inl_range1` | 3 | 6.3 | 2.6 |
+| `model_inl` | 3 | 6.0 | 2.3 |
+| `steer_charge` (13 in range 0, 3 in range 1) | 16 | 5.4 | 0.5 |
+| `logic_flow` | 1 | 2.5 | 2.5 |
+| `powerdown` | 1 | 2.1 | 2.1 |
+| `qref_slope` | 3 | 1.9 | 0.7 |
 | `cmp_delay` | 3 | 1.2 | 0.4 |
 | every other bench | | under 1 | |
 
-That is 174 minutes for the rows, against 123 in the `.ci/run` of b743d31 before the second range. The range-1 rows add about 46 of them, and every top-level run became slower with the split plates of the redrawn core (see `doc/failures.rst`). The loop decks solve with KLU, the range-1 count ratio shares the transistor run of `model_agree_range1`, and the benches are listed longest first, because signoff starts them in that order. The runs of the two rows with `at = {range = 1}` (`loop_pin` and `steer_charge`) start after all others and leave a tail of about 4 minutes with 3 cores busy. The earlier `.ci/run`s of 3a16980 (before these changes) and 739dd29 took 39.8 and 34.5 minutes.
-
+That is 183 minutes for the rows, against 174 in the `.ci/run` of a541bdb. Two changes came in to win time back. Range 1's pin set point is its own bench, `loop_pin_range1`, on the deck body that `loop_pin` also includes (`benches/loop_pin.inc`), so signoff no longer queues it after every other run as it did the row's `at = {range = 1}`. The model benches share their block decks: `model_agree` and `model_inl` (and their range-1 twins) extract the same blocks at each corner, and the second takes the first's logs from `build/block_runs/` (20 of the 24 block decks of `model_inl` and `model_inl_range1` in this run). Against that, the top-level runs became slower: `loop_count` 28.3 and `wake` 27.6 minutes against 25.7 and 24.5 in the run of a541bdb, after the first stage was resized (R20). The longest run, `wake` at 10.0 minutes, now sets much of the end of the rows. Drawing `cbuf_gm` and `v2i` will add their extracted parasitics to every top-level run, an estimated third more CPU in those benches (about 50 minutes). Where that time can come back without dropping a row or a corner: the three top-level converter benches (`loop_count`, `wake`, `model_agree_range1`) each simulate two converters for 80 us and take 83 minutes together, and `loop_pin` saves the comparator's preamplifier nodes at every step for the decision check, which the 10 mismatch samples do not judge; the 10 samples of `loop_pin` alone are 36 minutes. None of these were changed here.
 `signoff run` skips `noise` and `model_review`, which no row uses.
 
 ## Chip model
