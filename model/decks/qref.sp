@@ -84,9 +84,7 @@ foreach r 145Meg $r_full $r_double
   echo "point rsens=$r dump=0.35 rdump=100 q_fc=$&q_fc v_open=$&vend va=$&va vb=$&vb"
   if k = 0
     meas tran qff integ i(vff) from=0.255u to=0.45u
-    meas tran vff_start find v(pin_ext) at=0.255u
-    meas tran vff_end find v(pin_ext) at=0.45u
-    let cpin_macro = qff/(vff_end - vff_start)*1e12
+    let cpin_macro = qff/(vb - va)*1e12
     echo "cpin_macro_pf = $&cpin_macro"
   end
   * the core's own pin capacitance, from the steepest ramp before the draw
